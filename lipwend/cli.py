@@ -1,0 +1,81 @@
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from . import classe, spec as spec_reader
+
+
+class UsageError(Exception):
+    pass
+
+
+def read_sizing(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise UsageError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise UsageError(f"{path}: not valid TOML ({error})") from None
+
+
+def command_size(args):
+    from . import size
+    spec = spec_reader.load(args.spec)
+    result = size.run(spec, args.limits, Path(args.out), args.workers)
+    switch = result["switch"]
+    network = result["network"]
+    print(f"R_E {network['r_e_ohm']:.2f} ohm, shunt {network['c_shunt_f'] * 1e15:.1f} fF, "
+          f"L0 {network['l0_h'] * 1e9:.3f} nH, C0 {network['c0_f'] * 1e15:.1f} fF")
+    print(f"switch {switch['fingers']} x {switch['finger_w_um']:g} um, "
+          f"MIM {switch['mim_units']} x {switch['mim_unit_um']:g} um ({switch['mim_ff']:.1f} fF)")
+
+
+def command_draw(args):
+    from . import size
+    from .layout import switch as switch_layout
+    cell = size.switch_cell(read_sizing(args.sizing))
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    switch_layout.write(cell, out / f"{cell.name}.gds")
+    print(f"wrote {out / (cell.name + '.gds')}")
+
+
+def command_compare(args):
+    from . import compare
+    lines, misses = compare.compare(read_sizing(args.sizing), args.values, args.tolerance)
+    print("\n".join(lines))
+    if misses:
+        raise UsageError(f"{misses} figures differ from the sizing prediction by more than {args.tolerance:g} %")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lipwend")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size the switch cell from a specification")
+    size.add_argument("spec")
+    size.add_argument("--out", default="design/pa35")
+    size.add_argument("--limits", default="signoff/pa35.limits.toml")
+    size.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    size.set_defaults(run=command_size)
+
+    draw = commands.add_parser("draw", help="draw the cells of a sizing")
+    draw.add_argument("sizing")
+    draw.add_argument("--out", default="build/gds")
+    draw.set_defaults(run=command_draw)
+
+    compare = commands.add_parser("compare", help="hold signoff's switch figures to the sizing prediction")
+    compare.add_argument("sizing")
+    compare.add_argument("values")
+    compare.add_argument("--tolerance", type=float, default=20.0, help="percent")
+    compare.set_defaults(run=command_compare)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (spec_reader.SpecError, classe.SizingError, UsageError, ValueError) as error:
+        print(f"lipwend {args.command}: error: {error}", file=sys.stderr)
+        return 2
+    return 0

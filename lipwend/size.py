@@ -1,0 +1,142 @@
+"""Sizing of the class-E switch cell from the small specification and fitted device sweeps."""
+
+import math
+import os
+import tempfile
+from pathlib import Path
+
+from . import cells, classe, corners as corner_table, devices
+from .spec import Spec
+
+RON_BUDGET_DB = 0.3  # extra switch loss allowed at the worst corner over tt
+CD_WINDOW = 0.15  # drain capacitance at VDD, +/- share of the class-E shunt value
+CD0_MAX = 1.3  # drain capacitance at 0 V, as a multiple of the shunt value
+RON_EXTRACTION_MARGIN = 0.9  # schematic Ron held below this share of its limit, for wiring
+
+
+def ron_ratio_limit(ron_ratio):
+    """Largest Ron/R_E whose conduction loss is RON_BUDGET_DB above that of ron_ratio."""
+    kept = 10 ** (-RON_BUDGET_DB / 10) * (1 - classe.K_RON_LOSS * ron_ratio)
+    return (1 - kept) / classe.K_RON_LOSS
+
+
+def size(spec: Spec, fits: dict, mim_scale: dict) -> dict:
+    """fits maps corner name to a DeviceFit ('tt' among them), mim_scale to the MIM area factor."""
+    design = spec.design
+    if "tt" not in fits:
+        raise classe.SizingError("the device fits have no tt corner")
+
+    # LOAD NETWORK
+    pout_w = classe.dbm_to_w(spec.pout_dbm + design.loss_margin_db)
+    network = classe.load_network(spec.vdd_v, design.knee_v, pout_w, spec.f0_hz, design.q_loaded)
+
+    # SWITCH WIDTH
+    ratio_max = ron_ratio_limit(design.ron_ratio)
+    worst_ron_w = max(fit.ron_w_ohm_um for fit in fits.values())
+    width = max(classe.switch_width_um(network, fits["tt"].ron_w_ohm_um, design.ron_ratio),
+                classe.switch_width_um(network, worst_ron_w, RON_EXTRACTION_MARGIN * ratio_max))
+    fingers = 2 * math.ceil(width / design.finger_w_um / 2)
+    width = fingers * design.finger_w_um
+
+    # SHUNT MIM
+    device_ff = fits["tt"].cd_vdd_ff_um * width
+    drawn_ff = classe.drawn_shunt_f(network, device_ff * 1e-15) * 1e15
+    units, side = cells.cmim_array(drawn_ff, design.mim_unit_max_um)
+    cell = cells.SwitchCell(l_um=design.switch_l_um, finger_w_um=design.finger_w_um, fingers=fingers,
+                            mim_unit_um=side, mim_units=units)
+    mim_ff = units * cells.cmim_ff(side)
+
+    # PREDICTIONS PER CORNER
+    shunt_ff = network.c_shunt_f * 1e15
+    predicted = {}
+    for name, fit in fits.items():
+        mim_corner = units * cells.cmim_ff(side, mim_scale[name])
+        predicted[name] = {
+            "ron_ohm": fit.ron_w_ohm_um / width,
+            "cd0_ff": fit.cd_zero_ff_um * width + mim_corner,
+            "cdvdd_ff": fit.cd_vdd_ff_um * width + mim_corner,
+        }
+
+    return {
+        "network": network.as_dict(),
+        "device": {name: {"ron_w_ohm_um": fit.ron_w_ohm_um, "cd_zero_ff_um": fit.cd_zero_ff_um,
+                          "cd_vdd_ff_um": fit.cd_vdd_ff_um, "cgg_ff_um": fit.cgg_ff_um}
+                   for name, fit in fits.items()},
+        "switch": cell.as_dict() | {"w_um": width, "device_cd_ff": device_ff, "mim_ff": mim_ff,
+                                    "drawn_target_ff": drawn_ff, "gate_high_v": design.gate_high_v,
+                                    "gate_bias_v": design.gate_bias_v},
+        "limits": {
+            "ron_max_ohm": ratio_max * network.r_e_ohm,
+            "cdvdd_min_ff": (1 - CD_WINDOW) * shunt_ff,
+            "cdvdd_max_ff": (1 + CD_WINDOW) * shunt_ff,
+            "cd0_max_ff": CD0_MAX * shunt_ff,
+        },
+        "predicted": predicted,
+    }
+
+
+def switch_cell(result: dict) -> cells.SwitchCell:
+    keys = ("l_um", "finger_w_um", "fingers", "mim_unit_um", "mim_units", "name")
+    return cells.SwitchCell(**{key: result["switch"][key] for key in keys})
+
+
+# OUTPUT
+
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.6g}" if math.isfinite(value) else "nan"
+    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def to_toml(result: dict, header: str) -> str:
+    lines = [f"# {header}"]
+
+    def table(name, values):
+        plain = {key: value for key, value in values.items() if not isinstance(value, dict)}
+        nested = {key: value for key, value in values.items() if isinstance(value, dict)}
+        if plain:
+            lines.extend(["", f"[{name}]"] + [f"{key} = {_value(value)}" for key, value in plain.items()])
+        for key, value in nested.items():
+            table(f"{name}.{key}", value)
+
+    for name, values in result.items():
+        table(name, values)
+    return "\n".join(lines) + "\n"
+
+
+def write_atomic(files: dict, folder: Path):
+    """Write every file or none: each goes to a temporary name first."""
+    folder.mkdir(parents=True, exist_ok=True)
+    staged = []
+    try:
+        for name, text in files.items():
+            handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{name}.")
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            staged.append((temporary, folder / name))
+        for temporary, target in staged:
+            os.replace(temporary, target)
+    finally:
+        for temporary, _ in staged:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+
+
+def run(spec: Spec, limits_path, out: Path, workers: int):
+    corner_list = corner_table.load_corners(limits_path)
+    finger = spec.design.finger_w_um
+    widths = tuple((finger * count, count) for count in (2, 4, 8))
+    fits = devices.sweep_all(corner_list, vgs_on=spec.design.gate_high_v, l_um=spec.design.switch_l_um,
+                             workers=workers, root=Path("build/devices"), widths=widths)
+    result = size(spec, {corner.name: fit for corner, fit in zip(corner_list, fits)},
+                  {corner.name: cells.CMIM_CORNER_SCALE[corner.cap] for corner in corner_list})
+    source = Path(spec.path).as_posix()
+    sizing = to_toml({"spec": {"source": source, "name": spec.name}} | result,
+                     f"generated by lipwend size from {source}, do not edit")
+    netlist = cells.switch_netlist(switch_cell(result), f"{out.as_posix()}/sizing.toml")
+    write_atomic({"sizing.toml": sizing, "pa35_switch.spice": netlist}, out)
+    return result

@@ -1,0 +1,146 @@
+"""Reader of the small specification (specs/NAME.toml)."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    loss_margin_db: float = 3.5
+    knee_v: float = 0.15
+    q_loaded: float = 5.0
+    ron_ratio: float = 0.1
+    gate_high_v: float = 2.5
+    gate_bias_v: float = 1.25
+    switch_l_um: float = 0.45
+    finger_w_um: float = 10.0
+    mim_unit_max_um: float = 20.0
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    kit: str
+    f_low_hz: float
+    f_high_hz: float
+    f0_hz: float
+    pin_dbm: float
+    pout_dbm: float
+    vdd_v: float
+    tolerance_pct: float
+    source_ohm: float
+    load_ohm: float
+    design: Design
+    path: str
+
+    @property
+    def vdd_min_v(self):
+        return self.vdd_v * (1 - self.tolerance_pct / 100)
+
+    @property
+    def vdd_max_v(self):
+        return self.vdd_v * (1 + self.tolerance_pct / 100)
+
+
+# FIELDS: table, key, (low, high) open bounds or None
+REQUIRED = {
+    "band": {"f_low_hz": (0, None), "f_high_hz": (0, None), "f0_hz": (0, None)},
+    "drive": {"pin_dbm": (-60, 40), "pout_dbm": (None, 40)},
+    "supply": {"vdd_v": (0, 5), "tolerance_pct": (None, 25)},
+    "ports": {"source_ohm": (0, None), "load_ohm": (0, None)},
+}
+DESIGN = {
+    "loss_margin_db": (None, 20),
+    "knee_v": (None, None),
+    "q_loaded": (1.7879, 50),
+    "ron_ratio": (0, 1),
+    "gate_high_v": (0, 3.0),
+    "gate_bias_v": (0, 3.0),
+    "switch_l_um": (0, 10),
+    "finger_w_um": (0, 100),
+    "mim_unit_max_um": (1.14, 75),
+}
+
+
+def _number(where, value, bounds):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where}: expected a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise SpecError(f"{where}: expected a finite number, got {value!r}")
+    low, high = bounds
+    if low is not None and not value > low:
+        raise SpecError(f"{where}: {value:g} must be above {low:g}")
+    if high is not None and not value < high:
+        raise SpecError(f"{where}: {value:g} must be below {high:g}")
+    return value
+
+
+def _table(data, name, fields, required):
+    table = data.get(name, {} if not required else None)
+    if table is None:
+        raise SpecError(f"missing table [{name}]")
+    if not isinstance(table, dict):
+        raise SpecError(f"[{name}] must be a table")
+    unknown = sorted(set(table) - set(fields))
+    if unknown:
+        raise SpecError(f"[{name}]: unknown key {unknown[0]}")
+    values = {}
+    for key, bounds in fields.items():
+        if key not in table:
+            if required:
+                raise SpecError(f"missing field {name}.{key}")
+            continue
+        values[key] = _number(f"{name}.{key}", table[key], bounds)
+    return values
+
+
+def load(path) -> Spec:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from None
+
+    unknown = sorted(set(data) - {"name", "kit", "design", *REQUIRED})
+    if unknown:
+        raise SpecError(f"{path}: unknown key {unknown[0]}")
+    for key in ("name", "kit"):
+        if key not in data:
+            raise SpecError(f"{path}: missing field {key}")
+        if not isinstance(data[key], str) or not data[key].strip():
+            raise SpecError(f"{path}: {key} must be a non-empty string")
+    if data["kit"] not in KITS:
+        raise SpecError(f"{path}: kit {data['kit']!r} is not supported (supported: {', '.join(KITS)})")
+
+    values = {}
+    for table, fields in REQUIRED.items():
+        values.update(_table(data, table, fields, required=True))
+    design = Design(**_table(data, "design", DESIGN, required=False))
+
+    # CONSISTENCY
+    if not values["f_low_hz"] < values["f0_hz"] < values["f_high_hz"]:
+        raise SpecError(f"{path}: band must satisfy f_low_hz < f0_hz < f_high_hz")
+    if values["pout_dbm"] <= 0:
+        raise SpecError(f"{path}: drive.pout_dbm {values['pout_dbm']:g} dBm is a power below 1 mW; "
+                        "the class-E stage is sized for 1 mW and more")
+    if values["tolerance_pct"] < 0:
+        raise SpecError(f"{path}: supply.tolerance_pct must not be negative")
+    if design.gate_bias_v >= design.gate_high_v:
+        raise SpecError(f"{path}: design.gate_bias_v must lie below design.gate_high_v")
+    if not 0 <= design.knee_v < values["vdd_v"] * (1 - values["tolerance_pct"] / 100):
+        raise SpecError(f"{path}: design.knee_v must lie between 0 and the lowest supply")
+
+    return Spec(name=data["name"], kit=data["kit"], design=design, path=str(path), **values)

@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+params = {rsh_tm1 = 0.018, rsh_tm2 = 0.011}

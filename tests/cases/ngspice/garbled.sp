@@ -1,0 +1,8 @@
+* value that is not a number
+V1 top 0 1
+R1 top 0 1k
+.control
+op
+echo "v_top = high"
+.endc
+.end
