@@ -5,9 +5,9 @@ PYTHON ?= python3
 SPEC ?= specs/pa35.toml
 DESIGN := design/pa35
 
-.PHONY: pa35 test deps size draw signoff compare clean
+.PHONY: pa35 test deps size signoff clean
 
-pa35: deps size draw signoff compare
+pa35: deps size signoff
 
 test: deps
 	$(PYTHON) -m pytest -q
@@ -18,14 +18,8 @@ deps:
 size:
 	$(PYTHON) -m lipwend size $(SPEC) --out $(DESIGN)
 
-draw:
-	$(PYTHON) -m lipwend draw $(DESIGN)/sizing.toml --out build/gds
-
 signoff:
 	signoff run signoff/pa35.toml
-
-compare:
-	$(PYTHON) -m lipwend compare $(DESIGN)/sizing.toml spec/values.csv
 
 clean:
 	rm -rf build

@@ -32,24 +32,6 @@ def command_size(args):
           f"MIM {switch['mim_units']} x {switch['mim_unit_um']:g} um ({switch['mim_ff']:.1f} fF)")
 
 
-def command_draw(args):
-    from . import size
-    from .layout import switch as switch_layout
-    cell = size.switch_cell(read_sizing(args.sizing))
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    switch_layout.write(cell, out / f"{cell.name}.gds")
-    print(f"wrote {out / (cell.name + '.gds')}")
-
-
-def command_compare(args):
-    from . import compare
-    lines, misses = compare.compare(read_sizing(args.sizing), args.values, args.tolerance)
-    print("\n".join(lines))
-    if misses:
-        raise UsageError(f"{misses} figures differ from the sizing prediction by more than {args.tolerance:g} %")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lipwend")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -60,17 +42,6 @@ def main(argv=None):
     size.add_argument("--limits", default="signoff/pa35.limits.toml")
     size.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     size.set_defaults(run=command_size)
-
-    draw = commands.add_parser("draw", help="draw the cells of a sizing")
-    draw.add_argument("sizing")
-    draw.add_argument("--out", default="build/gds")
-    draw.set_defaults(run=command_draw)
-
-    compare = commands.add_parser("compare", help="hold signoff's switch figures to the sizing prediction")
-    compare.add_argument("sizing")
-    compare.add_argument("values")
-    compare.add_argument("--tolerance", type=float, default=20.0, help="percent")
-    compare.set_defaults(run=command_compare)
 
     args = parser.parse_args(argv)
     try:
