@@ -1,5 +1,4 @@
 export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
 
 PYTHON ?= python3
 SPEC ?= specs/pa35.toml
