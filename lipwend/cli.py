@@ -1,23 +1,9 @@
 import argparse
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from . import classe, spec as spec_reader
-
-
-class UsageError(Exception):
-    pass
-
-
-def read_sizing(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise UsageError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise UsageError(f"{path}: not valid TOML ({error})") from None
 
 
 def command_size(args):
@@ -46,7 +32,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (spec_reader.SpecError, classe.SizingError, UsageError, ValueError) as error:
+    except (spec_reader.SpecError, classe.SizingError, ValueError) as error:
         print(f"lipwend {args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0
