@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import classe, spec as spec_reader
+from . import classe, extract, ngspice, spec as spec_reader
 
 
 def command_size(args):
@@ -14,8 +14,24 @@ def command_size(args):
     network = result["network"]
     print(f"R_E {network['r_e_ohm']:.2f} ohm, shunt {network['c_shunt_f'] * 1e15:.1f} fF, "
           f"L0 {network['l0_h'] * 1e9:.3f} nH, C0 {network['c0_f'] * 1e15:.1f} fF")
-    print(f"switch {switch['fingers']} x {switch['finger_w_um']:g} um, "
-          f"MIM {switch['mim_units']} x {switch['mim_unit_um']:g} um ({switch['mim_ff']:.1f} fF)")
+    role = "trim" if switch["mim_trim"] else "shunt"
+    print(f"switch {switch['fingers']} x {switch['finger_w_um']:g} um, wiring {switch['wiring_ff']:.1f} fF, "
+          f"MIM {switch['mim_units']} x {switch['mim_unit_um']:g} um ({switch['mim_ff']:.1f} fF, {role})")
+
+
+def command_draw(args):
+    import tomllib
+    from . import size
+    from .layout import switch
+    try:
+        result = tomllib.loads(Path(args.sizing).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {args.sizing}: {error}") from None
+    try:
+        cell = size.switch_cell(result)
+    except KeyError as error:
+        raise ValueError(f"{args.sizing} has no switch value {error}") from None
+    print(switch.write(cell, Path(args.out)))
 
 
 def main(argv=None):
@@ -29,10 +45,16 @@ def main(argv=None):
     size.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     size.set_defaults(run=command_size)
 
+    draw = commands.add_parser("draw", help="draw the switch cell from a sizing file")
+    draw.add_argument("sizing", nargs="?", default="design/pa35/sizing.toml")
+    draw.add_argument("--out", default="build/gds")
+    draw.set_defaults(run=command_draw)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (spec_reader.SpecError, classe.SizingError, ValueError) as error:
+    except (spec_reader.SpecError, classe.SizingError, extract.ExtractError, ngspice.NgspiceError,
+            ValueError) as error:
         print(f"lipwend {args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lipwend.cells import finger_instances
 from lipwend.corners import Corner, header
 from lipwend.ngspice import Job, run_many
 
@@ -96,9 +97,14 @@ def fit_line(x, y, max_residual=FIT_RESIDUAL_MAX) -> Line:
 # DECKS
 
 def instance(name, drain, gate, w_um, fingers, l_um):
+    """The device as drawn and as Magic extracts it: one line per finger, source and bulk at ground.
+
+    The kit's pre-layout fringe is left out, because the sizing adds the wiring that Magic finds.
+    """
     if fingers < 1 or w_um / fingers > FINGER_MAX_UM:
         raise ValueError(f"{name}: {w_um:g} um on {fingers} fingers exceeds {FINGER_MAX_UM:g} um a finger")
-    return f"X{name} {drain} {gate} 0 0 {DEVICE} w={w_um:g}u l={l_um:g}u ng={fingers}"
+    return "\n".join(finger_instances(f"X{name}_", drain, gate, "0", "0", w_um / fingers, fingers, l_um, DEVICE,
+                                      pre_layout=0))
 
 
 def ron_deck(corner: Corner, vgs_on=VGS_ON, l_um=L_UM, widths=WIDTHS) -> str:

@@ -34,7 +34,10 @@ class Job:
 
 
 def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set; it must name the folder of the process kits")
+    return Path(root)
 
 
 def _tail(text):

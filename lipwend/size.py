@@ -3,9 +3,11 @@
 import math
 import os
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
-from . import cells, classe, corners as corner_table, devices
+from . import cells, classe, corners as corner_table, devices, extract
+from .layout import switch as switch_layout
 from .spec import Spec
 
 RON_BUDGET_DB = 0.3  # extra switch loss allowed at the worst corner over tt
@@ -20,11 +22,16 @@ def ron_ratio_limit(ron_ratio):
     return (1 - kept) / classe.K_RON_LOSS
 
 
-def size(spec: Spec, fits: dict, mim_scale: dict) -> dict:
-    """fits maps corner name to a DeviceFit ('tt' among them), mim_scale to the MIM area factor."""
+def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0) -> dict:
+    """fits maps corner name to a DeviceFit ('tt' among them), mim_scale to the MIM area factor.
+
+    wiring_ff is the drawn cell's wiring capacitance from the drain to every other net.
+    """
     design = spec.design
     if "tt" not in fits:
         raise classe.SizingError("the device fits have no tt corner")
+    if not (math.isfinite(wiring_ff) and wiring_ff >= 0):
+        raise classe.SizingError(f"wiring capacitance {wiring_ff} fF must be a number at or above 0")
 
     # LOAD NETWORK
     pout_w = classe.dbm_to_w(spec.pout_dbm + design.loss_margin_db)
@@ -39,22 +46,31 @@ def size(spec: Spec, fits: dict, mim_scale: dict) -> dict:
     width = fingers * design.finger_w_um
 
     # SHUNT MIM
+    # Where the switch and its wiring fill the shunt on their own, one plate of the least size stays as a
+    # trim, so a metal change can re-centre the class-E tuning.
+    shunt_ff = network.c_shunt_f * 1e15
     device_ff = fits["tt"].cd_vdd_ff_um * width
-    drawn_ff = classe.drawn_shunt_f(network, device_ff * 1e-15) * 1e15
+    own_ff = device_ff + wiring_ff
+    if own_ff > (1 + CD_WINDOW) * shunt_ff:
+        raise classe.SizingError(
+            f"switch drain capacitance {device_ff:.1f} fF and wiring {wiring_ff:.1f} fF exceed the class-E "
+            f"shunt {shunt_ff:.1f} fF by more than {CD_WINDOW:.0%} at R_E {network.r_e_ohm:.1f} ohm; "
+            "lower the switch width or R_E")
+    trim = own_ff > shunt_ff - cells.cmim_ff(cells.CMIM_MIN_UM)
+    drawn_ff = cells.cmim_ff(cells.CMIM_MIN_UM) if trim else shunt_ff - own_ff
     units, side = cells.cmim_array(drawn_ff, design.mim_unit_max_um)
     cell = cells.SwitchCell(l_um=design.switch_l_um, finger_w_um=design.finger_w_um, fingers=fingers,
                             mim_unit_um=side, mim_units=units)
     mim_ff = units * cells.cmim_ff(side)
 
     # PREDICTIONS PER CORNER
-    shunt_ff = network.c_shunt_f * 1e15
     predicted = {}
     for name, fit in fits.items():
         mim_corner = units * cells.cmim_ff(side, mim_scale[name])
         predicted[name] = {
             "ron_ohm": fit.ron_w_ohm_um / width,
-            "cd0_ff": fit.cd_zero_ff_um * width + mim_corner,
-            "cdvdd_ff": fit.cd_vdd_ff_um * width + mim_corner,
+            "cd0_ff": fit.cd_zero_ff_um * width + wiring_ff + mim_corner,
+            "cdvdd_ff": fit.cd_vdd_ff_um * width + wiring_ff + mim_corner,
         }
 
     return {
@@ -62,9 +78,9 @@ def size(spec: Spec, fits: dict, mim_scale: dict) -> dict:
         "device": {name: {"ron_w_ohm_um": fit.ron_w_ohm_um, "cd_zero_ff_um": fit.cd_zero_ff_um,
                           "cd_vdd_ff_um": fit.cd_vdd_ff_um, "cgg_ff_um": fit.cgg_ff_um}
                    for name, fit in fits.items()},
-        "switch": cell.as_dict() | {"w_um": width, "device_cd_ff": device_ff, "mim_ff": mim_ff,
-                                    "drawn_target_ff": drawn_ff, "gate_high_v": design.gate_high_v,
-                                    "gate_bias_v": design.gate_bias_v},
+        "switch": cell.as_dict() | {"w_um": width, "device_cd_ff": device_ff, "wiring_ff": wiring_ff,
+                                    "mim_ff": mim_ff, "mim_trim": trim, "drawn_target_ff": drawn_ff,
+                                    "gate_high_v": design.gate_high_v, "gate_bias_v": design.gate_bias_v},
         "limits": {
             "ron_max_ohm": ratio_max * network.r_e_ohm,
             "cdvdd_min_ff": (1 - CD_WINDOW) * shunt_ff,
@@ -126,17 +142,26 @@ def write_atomic(files: dict, folder: Path):
                 os.unlink(temporary)
 
 
-def run(spec: Spec, limits_path, out: Path, workers: int):
+def run(spec: Spec, limits_path, out: Path, workers: int, build=Path("build")):
+    """Sweeps, first sizing, the cell drawn without MIM for its wiring, then the final sizing and drawing."""
     corner_list = corner_table.load_corners(limits_path)
     finger = spec.design.finger_w_um
     widths = tuple((finger * count, count) for count in (2, 4, 8))
     fits = devices.sweep_all(corner_list, vgs_on=spec.design.gate_high_v, l_um=spec.design.switch_l_um,
-                             workers=workers, root=Path("build/devices"), widths=widths)
-    result = size(spec, {corner.name: fit for corner, fit in zip(corner_list, fits)},
-                  {corner.name: cells.CMIM_CORNER_SCALE[corner.cap] for corner in corner_list})
+                             workers=workers, root=build / "devices", widths=widths)
+    fits = {corner.name: fit for corner, fit in zip(corner_list, fits)}
+    scale = {corner.name: cells.CMIM_CORNER_SCALE[corner.cap] for corner in corner_list}
+
+    bare = replace(switch_cell(size(spec, fits, scale)), mim_units=0)
+    gds = switch_layout.write(bare, build / "size")
+    wiring_ff = extract.net_total(extract.wiring(gds, bare.name, build / "size" / "magic"), "D") * 1e15
+    result = size(spec, fits, scale, wiring_ff)
+    cell = switch_cell(result)
+
     source = Path(spec.path).as_posix()
     sizing = to_toml({"spec": {"source": source, "name": spec.name}} | result,
                      f"generated by lipwend size from {source}, do not edit")
-    netlist = cells.switch_netlist(switch_cell(result), f"{out.as_posix()}/sizing.toml")
-    write_atomic({"sizing.toml": sizing, "pa35_switch.spice": netlist}, out)
+    netlist = cells.switch_netlist(cell, f"{out.as_posix()}/sizing.toml")
+    switch_layout.write(cell, build / "gds")
+    write_atomic({"sizing.toml": sizing, f"{cell.name}.spice": netlist}, out)
     return result

@@ -67,8 +67,13 @@ def test_fit_refuses_garbled_input(x, y):
         fit_line(x, y)
 
 
-def test_instance_refuses_fingers_over_ten_um():
-    assert "w=100u l=0.45u ng=10" in instance("m", "d", "g", 100, 10, 0.45)
+def test_instance_draws_each_finger():
+    lines = instance("m", "d", "g", 100, 10, 0.45).splitlines()
+    assert len(lines) == 10
+    assert all(" w=10u l=0.45u " in line and line.endswith("pre_layout=0") for line in lines)
+    # the end sources hold a whole diffusion, every inner one is shared by two fingers
+    assert "as=3.8p ps=20.76u" in lines[0] and "as=3.8p ps=20.76u" in lines[-1]
+    assert all("ad=1.9p pd=10.38u as=1.9p ps=10.38u" in line for line in lines[1:-1])
     with pytest.raises(ValueError, match="10 um a finger"):
         instance("m", "d", "g", 100, 9, 0.45)
 
@@ -104,6 +109,8 @@ def test_fit_matches_a_direct_simulation(tmp_path, corners):
     fit = sweep(tt, vgs_on=2.5, root=tmp_path / "fit")
 
     title, body = (CASES / "direct_w100.sp").read_text().split("\n", 1)
+    for name, drain, gate in (("on", "d_on", "g_on"), ("off", "d_off", "g_off"), ("gate", "0", "g_gate")):
+        body = body.replace(f"X{name} {drain} {gate}\n", instance(name, drain, gate, 100, 10, 0.45) + "\n")
     names = ("id_minus", "id_plus", "q_drain", "q_gate")
     direct = run(title + "\n" + header(tt, ("hv",)) + body, tmp_path / "direct", expect=names)
 

@@ -1,0 +1,55 @@
+"""pa35_switch: the class-E switch with its shunt MIM from drain to VSS."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from ..cells import SwitchCell
+from .mim import draw_mim
+from .mos import draw_mos
+from .tech import M5_OVER_MIM, MN_SPACE_WIDE, TM1_SPACE_MIM, TM1_WIDTH, Canvas, new_layout, nm, stack
+
+PIN = 1000  # pin box edge
+RISER = 2400  # drain stack from Metal2 to TopMetal1 beside the ring
+CLEARANCE = 400  # drain pad kept clear of the MIM's top edge beyond MIM.e
+
+
+def draw_switch(cell: SwitchCell) -> db.Layout:
+    layout = new_layout()
+    top = layout.create_cell(cell.name)
+    canvas = Canvas(layout, top)
+    mos = draw_mos(canvas, cell.fingers, nm(cell.finger_w_um), nm(cell.l_um), thick=True)
+    ring, drain, source = mos.ring, mos.drain, mos.source
+
+    # SHUNT MIM: DRAIN OUT OVER THE RING ON METAL2, UP TO TOPMETAL1, PLATES BELOW, BOTTOM PLATE ON THE RING
+    if cell.mim_units:
+        riser = db.Box(ring.right + MN_SPACE_WIDE, drain.top - RISER, ring.right + MN_SPACE_WIDE + RISER, drain.top)
+        canvas.box("Metal2", drain.right, riser.bottom, riser.right, riser.top)
+        stack(canvas, riser, 2, 6)
+        side = nm(cell.mim_unit_um)
+        mim_top = riser.bottom - TM1_SPACE_MIM - CLEARANCE
+        mim = draw_mim(canvas, ring.right + M5_OVER_MIM, mim_top - side, side, cell.mim_units)
+        if riser.bottom - mim.bottom.top < MN_SPACE_WIDE:
+            raise ValueError("the MIM's bottom plate reaches the drain riser")
+        tap = db.Box(ring.right - mos.ring_width, mim.bottom.bottom, ring.right, mim.bottom.top)
+        if tap.bottom < source.top:
+            raise ValueError(f"{cell.mim_units} MIM plates of {cell.mim_unit_um} um do not fit beside the ring")
+        stack(canvas, tap, 1, 5)
+        for plate in mim.plates:
+            canvas.box("TopMetal1", plate.left, plate.bottom, max(plate.right, riser.left + TM1_WIDTH), riser.top)
+        canvas.box("TopMetal1", riser.left, riser.bottom, mim.plates[-1].right, riser.top)
+
+    # PINS
+    gate = mos.gate
+    centre = drain.center().x
+    canvas.pin("Metal2", "G", db.Box(gate.left, gate.bottom, gate.left + PIN, gate.top))
+    canvas.pin("Metal2", "D", db.Box(centre - PIN // 2, drain.bottom, centre + PIN // 2, drain.top))
+    canvas.pin("Metal2", "VSS", db.Box(centre - PIN // 2, source.bottom, centre + PIN // 2, source.top))
+    return layout
+
+
+def write(cell: SwitchCell, folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell.name}.gds"
+    draw_switch(cell).write(str(path))
+    return path
