@@ -34,6 +34,14 @@ def command_draw(args):
     print(switch.write(cell, Path(args.out)))
 
 
+def command_compare(args):
+    from . import compare
+    table, misses = compare.run(Path(args.sizing), Path(args.values))
+    print(table)
+    if misses:
+        raise compare.CompareError(f"{misses} figures differ from the sizing's prediction")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lipwend")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -49,6 +57,11 @@ def main(argv=None):
     draw.add_argument("sizing", nargs="?", default="design/pa35/sizing.toml")
     draw.add_argument("--out", default="build/gds")
     draw.set_defaults(run=command_draw)
+
+    check = commands.add_parser("compare", help="the extracted switch bench against the sizing's prediction")
+    check.add_argument("sizing", nargs="?", default="design/pa35/sizing.toml")
+    check.add_argument("values", nargs="?", default="build/signoff/pa35/spec/values.csv")
+    check.set_defaults(run=command_compare)
 
     args = parser.parse_args(argv)
     try:

@@ -26,7 +26,7 @@ ext2spice -o {cell}.spice
 puts "EXTRACTED {cell}"
 quit -noprompt
 """
-CAP_LINE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]*)\s*$")
+CAP_LINE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]*)\s*(\$.*)?$")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
 
 

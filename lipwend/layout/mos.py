@@ -149,6 +149,8 @@ def draw_mos(canvas: Canvas, fingers: int, finger_w: int, gate_l: int, thick=Tru
         else:
             canvas.box("Metal1", centre - STRIP // 2, inner.bottom, centre + STRIP // 2, strip_high)
     drain = db.Box(centres[1] - STRIP // 2, drain_low, centres[-2] + STRIP // 2, drain_high)
+    if drain.width() < BUS:
+        drain = drain.enlarged((BUS - drain.width()) // 2, 0)
     stack(canvas, drain, 1, 2)
 
     # GATE OUT OF THE LEFT SIDE

@@ -1,0 +1,80 @@
+"""The switch bench on the extracted cell against the sizing's prediction, corner by corner."""
+
+import csv
+import math
+import tomllib
+from pathlib import Path
+
+from .size import RON_EXTRACTION_MARGIN
+
+CD_TOLERANCE = 0.05  # extracted over predicted, either way
+ROWS = {"switch_ron_ohm": "ron_ohm", "switch_cdvdd_ff": "cdvdd_ff", "switch_cd0_ff": "cd0_ff"}
+
+
+class CompareError(ValueError):
+    pass
+
+
+def read_values(path: Path):
+    """{(row, corner): value} of the layout netlist from signoff's values.csv; every line must parse."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CompareError(f"cannot read {path}: {error}") from None
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+        raise CompareError(f"{path} is not a values table (row, where, value, netlist)")
+    values = {}
+    for number, line in enumerate(reader, start=2):
+        if line["netlist"] != "layout" or line["row"] not in ROWS:
+            continue
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise CompareError(f"{path}:{number}: value {line['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise CompareError(f"{path}:{number}: value {line['value']!r} is not finite")
+        values[(line["row"], line["where"])] = value
+    return values
+
+
+def compare(sizing: dict, values: dict):
+    """Rows of (row, corner, predicted, extracted, verdict); a verdict other than 'ok' is a miss."""
+    try:
+        predicted = sizing["predicted"]
+        wiring_ohm = (1 - RON_EXTRACTION_MARGIN) * sizing["limits"]["ron_max_ohm"]
+    except KeyError as error:
+        raise CompareError(f"the sizing file has no {error}") from None
+    if not predicted:
+        raise CompareError("the sizing file predicts no corner")
+
+    result = []
+    for corner, figures in predicted.items():
+        for row, key in ROWS.items():
+            if (row, corner) not in values:
+                raise CompareError(f"no extracted {row} at {corner}")
+            expected, measured = figures[key], values[(row, corner)]
+            if row == "switch_ron_ohm":
+                # the bench adds the wiring that the sizing left room for
+                excess = measured - expected
+                verdict = "ok" if 0 <= excess <= wiring_ohm else (
+                    f"wiring {excess:.3f} ohm outside 0 to {wiring_ohm:.3f} ohm")
+            else:
+                ratio = measured / expected
+                verdict = "ok" if abs(ratio - 1) <= CD_TOLERANCE else (
+                    f"{(ratio - 1) * 100:+.1f} % from the prediction, beyond {CD_TOLERANCE:.0%}")
+            result.append((row, corner, expected, measured, verdict))
+    return result
+
+
+def run(sizing_path: Path, values_path: Path):
+    try:
+        sizing = tomllib.loads(Path(sizing_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"cannot read {sizing_path}: {error}") from None
+    rows = compare(sizing, read_values(values_path))
+    lines = [f"{'row':<18}{'corner':<9}{'predicted':>11}{'extracted':>11}  verdict"]
+    lines += [f"{row:<18}{corner:<9}{expected:>11.4g}{measured:>11.4g}  {verdict}"
+              for row, corner, expected, measured, verdict in rows]
+    misses = sum(verdict != "ok" for *_, verdict in rows)
+    return "\n".join(lines), misses

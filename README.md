@@ -6,14 +6,14 @@ Lipwend sizes, draws and signs off class-E transmit stages on IHP SG13G2. The fi
 
 On a fresh machine, from the repository root:
 
-    make pa35     # sizes the switch cell from specs/pa35.toml and runs signoff on it
+    make pa35     # sizes and draws the switch cell from specs/pa35.toml, signs it off, compares with the sizing
     make test     # passes the tests
 
 Both install the Python package first (`pip install -e '.[test]'`).
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of the machine, and ngspice, Magic, netgen and KLayout with the IHP SG13G2 kit under $PDK_ROOT. The Makefile sets PDK=ihp-sg13g2. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pa35.toml` is signed off. Every figure not yet met stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command of the machine, and ngspice, Magic, netgen and KLayout with the IHP SG13G2 kit under $PDK_ROOT. The layout generators use the `klayout` Python module from PyPI, which pyproject.toml installs. The sizing step runs Magic on the drawn switch to find its wiring capacitance. The Makefile sets PDK=ihp-sg13g2. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pa35.toml` is signed off. Every figure not yet met stands in signoff/pending with its reason.
 
 The plan names SciPy or Optuna for the optimiser. Neither is used yet, because the optimiser is not built.
 
@@ -23,7 +23,9 @@ The plan names SciPy or Optuna for the optimiser. Neither is used yet, because t
 |---|---|
 | specification reader (lipwend.spec) | built, tested |
 | class-E first cut (lipwend.classe) | Raab's ideal values, tested on two hand-solved cases |
-| hv_nmos sweeps (lipwend.devices) | Ron*W, drain and gate capacitance per um at the five corners, fitted and checked against a direct simulation |
-| switch sizing (lipwend.size) | writes design/pa35/sizing.toml and pa35_switch.spice |
-| switch bench (benches/switch.sp) | runs at the five corners on the schematic |
-| switch layout generators | not built; pa35_switch has no layout yet |
+| hv_nmos sweeps (lipwend.devices) | Ron*W and drain capacitance per um of the drawn fingers at the five corners, fitted and checked against a direct simulation |
+| switch sizing (lipwend.size) | width from Ron at the worst corner, MIM from the shunt less the device and its Magic wiring; writes design/pa35/ and build/gds/pa35_switch.gds |
+| layout generators (lipwend.layout) | multi-finger sg13_hv_nmos, cap_cmim plates and the cell pa35_switch, drawn from layers in klayout.db |
+| switch bench (benches/switch.sp) | runs at the five corners on the extracted cell (RC); `make compare` holds it against the sizing |
+
+The first-cut shunt capacitance is filled by the 800 um switch and its wiring, so pa35_switch carries one MIM plate of the least size as a trim. doc/pa35_switch.rst gives the figures.
