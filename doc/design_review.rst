@@ -31,4 +31,4 @@ Cases of the second review (issue 7)
 2. RF routes of 100 to 200 um carry 0.1 to 0.2 nH that no netlist holds. Not built yet: the router must report series L and R of each RF route and its return, for the sizing simulations and the extracted netlist.
 3. The spiral loss model has no current crowding, and no independent check of R at f0. Not built yet: the spiral model (issue 4) must add crowding and compare R at 3.5 GHz with a multi-filament solution.
 4. Forced start voltages on bias nodes hide bias errors. Not built yet: the tx bench must start from its own operating point, with no fixed .ic, and accept a result only when each gate bias resistor's mean current has settled.
-5. With no RF the switch at the 1.25 V gate bias conducts. Confirmed on the schematic by the switch bench (signoff run of commit 3804edf, 28 mA at the least and 64 mA at ff_cold) and on the extracted cell (signoff run of commit 0bb059d, 27 mA at ss_hot and 62 mA at ff_cold), against the main stage's budget of 16 mA. Kept as row switch_idle_ma of signoff/pa35.toml and listed in signoff/pending until the gate bias scheme is built.
+5. With no RF the switch at the 1.25 V gate bias conducts. Confirmed on the schematic by the switch bench (signoff run of commit 0359558, 28 mA at the least and 64 mA at ff_cold) and on the extracted cell (signoff run of commit 0bb059d, 27 mA at ss_hot and 62 mA at ff_cold), against the main stage's budget of 16 mA. Kept as row switch_idle_ma of signoff/pa35.toml and listed in signoff/pending until the gate bias scheme is built.
