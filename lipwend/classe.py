@@ -75,14 +75,3 @@ def switch_width_um(network: LoadNetwork, ron_w_ohm_um, ron_ratio):
 
 def ron_loss_fraction(ron_ohm, r_e_ohm):
     return K_RON_LOSS * ron_ohm / r_e_ohm
-
-
-def drawn_shunt_f(network: LoadNetwork, device_c_f):
-    """Shunt MIM that tops the switch's own drain capacitance up to the class-E value."""
-    drawn = network.c_shunt_f - device_c_f
-    if drawn < 0:
-        raise SizingError(
-            f"switch drain capacitance {device_c_f * 1e15:.1f} fF exceeds the class-E shunt capacitance "
-            f"{network.c_shunt_f * 1e15:.1f} fF at R_E {network.r_e_ohm:.1f} ohm; lower the switch width "
-            "or R_E")
-    return drawn

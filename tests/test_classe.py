@@ -37,14 +37,8 @@ def test_switch_width_and_shunt():
     network = classe.load_network(0.7, 0.15, 7.0795e-3, 3.5e9, 5.0)
     width = classe.switch_width_um(network, 1600.0, 0.1)
     assert width == pytest.approx(1600.0 / 2.4646, rel=1e-3)
-    assert classe.drawn_shunt_f(network, 300e-15) == pytest.approx(38.8e-15, rel=1e-2)
-
-
-def test_device_capacitance_just_past_shunt_is_refused():
-    network = classe.load_network(0.7, 0.15, 7.0795e-3, 3.5e9, 5.0)
-    assert classe.drawn_shunt_f(network, network.c_shunt_f * 0.999) > 0
-    with pytest.raises(classe.SizingError, match="drain capacitance"):
-        classe.drawn_shunt_f(network, network.c_shunt_f * 1.001)
+    # 0.18365 / (2 pi 3.5 GHz * 24.646 ohm)
+    assert network.c_shunt_f == pytest.approx(338.8e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("args, word", [

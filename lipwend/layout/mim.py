@@ -35,8 +35,8 @@ def top_plate(mim: db.Box):
 
 def vmim_cuts(mim: db.Box):
     space = VMIM_PITCH - TV1
-    xs = row(None, TV1, space, mim.left + MIM_OVER_TV1, mim.right - MIM_OVER_TV1)
-    ys = row(None, TV1, space, mim.bottom + MIM_OVER_TV1, mim.top - MIM_OVER_TV1)
+    xs = row(TV1, space, mim.left + MIM_OVER_TV1, mim.right - MIM_OVER_TV1)
+    ys = row(TV1, space, mim.bottom + MIM_OVER_TV1, mim.top - MIM_OVER_TV1)
     return [(x, y) for x in xs for y in ys]
 
 

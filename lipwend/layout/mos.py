@@ -138,7 +138,7 @@ def draw_mos(canvas: Canvas, fingers: int, finger_w: int, gate_l: int, thick=Tru
     stack(canvas, source, 1, 2)
 
     # DIFFUSION STRIPS: DRAINS UP TO THEIR BUS, SOURCES DOWN TO THE RING
-    contact_y = row(None, CONT, CONT_SPACE, CONT_IN_ACT, finger_w - CONT_IN_ACT)
+    contact_y = row(CONT, CONT_SPACE, CONT_IN_ACT, finger_w - CONT_IN_ACT)
     strip_low = contact_y[0] - M1_END
     strip_high = contact_y[-1] + CONT + M1_END
     for index, centre in enumerate(centres):

@@ -128,10 +128,9 @@ def new_layout():
     return layout
 
 
-def row(count, size, space, start, end):
+def row(size, space, start, end):
     """Lower edges of the most cuts of `size` at `space` that fit in [start, end], centred."""
-    if count is None:
-        count = (end - start + space) // (size + space)
+    count = (end - start + space) // (size + space)
     if count < 1:
         raise ValueError(f"no {size} nm cut fits in {end - start} nm")
     span = count * size + (count - 1) * space
@@ -144,10 +143,10 @@ def cuts(canvas, layer, left, bottom, right, top, size, space, array_space=None,
 
     Past array_min rows and columns the wider array_space applies (Cnt.b1, V1.b1).
     """
-    columns = row(None, size, space, left, right)
-    rows = row(None, size, space, bottom, top)
+    columns = row(size, space, left, right)
+    rows = row(size, space, bottom, top)
     if array_space and len(columns) > array_min and len(rows) > array_min:
-        columns = row(None, size, array_space, left, right)
+        columns = row(size, array_space, left, right)
     for x in columns:
         for y in rows:
             canvas.box(layer, x, y, x + size, y + size)
