@@ -20,13 +20,9 @@ def command_size(args):
 
 
 def command_draw(args):
-    import tomllib
     from . import size
     from .layout import switch
-    try:
-        result = tomllib.loads(Path(args.sizing).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"cannot read {args.sizing}: {error}") from None
+    result = size.read_sizing(args.sizing)
     try:
         cell = size.switch_cell(result)
     except KeyError as error:

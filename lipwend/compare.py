@@ -2,10 +2,10 @@
 
 import csv
 import math
-import tomllib
 from pathlib import Path
 
-from .size import RON_EXTRACTION_MARGIN
+from .classe import SizingError
+from .size import RON_EXTRACTION_MARGIN, read_sizing
 
 CD_TOLERANCE = 0.05  # extracted over predicted, either way
 ROWS = {"switch_ron_ohm": "ron_ohm", "switch_cdvdd_ff": "cdvdd_ff", "switch_cd0_ff": "cd0_ff"}
@@ -69,9 +69,9 @@ def compare(sizing: dict, values: dict):
 
 def run(sizing_path: Path, values_path: Path):
     try:
-        sizing = tomllib.loads(Path(sizing_path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CompareError(f"cannot read {sizing_path}: {error}") from None
+        sizing = read_sizing(sizing_path)
+    except SizingError as error:
+        raise CompareError(str(error)) from None
     rows = compare(sizing, read_values(values_path))
     lines = [f"{'row':<18}{'corner':<9}{'predicted':>11}{'extracted':>11}  verdict"]
     lines += [f"{row:<18}{corner:<9}{expected:>11.4g}{measured:>11.4g}  {verdict}"

@@ -3,6 +3,7 @@
 import math
 import os
 import tempfile
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -89,6 +90,13 @@ def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0) -> dic
         },
         "predicted": predicted,
     }
+
+
+def read_sizing(path) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise classe.SizingError(f"cannot read {path}: {error}") from None
 
 
 def switch_cell(result: dict) -> cells.SwitchCell:

@@ -48,7 +48,8 @@ def test_drain_area_adds_up_to_the_drawn_strips():
 def test_odd_finger_counts_are_refused(fingers):
     with pytest.raises(ValueError, match="even"):
         fingers_of(fingers, 10000)
-    canvas = tech.Canvas(tech.new_layout(), tech.new_layout().create_cell("x"))
+    layout = tech.new_layout()
+    canvas = tech.Canvas(layout, layout.create_cell("x"))
     with pytest.raises(ValueError, match="even"):
         draw_mos(canvas, fingers, 10000, 450)
 

@@ -7,7 +7,7 @@ import klayout.db as db
 from ..cells import SwitchCell
 from .mim import draw_mim
 from .mos import draw_mos
-from .tech import M5_OVER_MIM, MN_SPACE_WIDE, TM1_SPACE_MIM, TM1_WIDTH, Canvas, new_layout, nm, stack
+from .tech import M5_OVER_MIM, MN_SPACE_WIDE, TM1_SPACE_MIM, Canvas, new_layout, nm, stack
 
 PIN = 1000  # pin box edge
 RISER = 2400  # drain stack from Metal2 to TopMetal1 beside the ring
@@ -36,7 +36,7 @@ def draw_switch(cell: SwitchCell) -> db.Layout:
             raise ValueError(f"{cell.mim_units} MIM plates of {cell.mim_unit_um} um do not fit beside the ring")
         stack(canvas, tap, 1, 5)
         for plate in mim.plates:
-            canvas.box("TopMetal1", plate.left, plate.bottom, max(plate.right, riser.left + TM1_WIDTH), riser.top)
+            canvas.box("TopMetal1", plate.left, plate.bottom, plate.right, riser.top)
         canvas.box("TopMetal1", riser.left, riser.bottom, mim.plates[-1].right, riser.top)
 
     # PINS
