@@ -26,11 +26,21 @@ LAYERS = {
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
+    "IND": (27, 0),
+    "IND.pin": (27, 2),
+    "IND.text": (27, 25),
+    "TEXT": (63, 0),
 }
 
 # FRONT END (sections 5.5 to 5.14)
@@ -74,6 +84,14 @@ M5_OVER_TV1 = 100  # TV1.c
 TM1_OVER_TV1 = 420  # TV1.d
 TM1_WIDTH = 1640  # TM1.a
 TM1_SPACE = 1640  # TM1.b
+
+# TOPVIA2 AND TOPMETAL2 (sections 5.24, 5.25)
+TV2 = 900  # TV2.a
+TV2_SPACE = 1060  # TV2.b
+TM1_OVER_TV2 = 500  # TV2.c
+TM2_OVER_TV2 = 500  # TV2.d
+TM2_WIDTH = 2000  # TM2.a
+TM2_SPACE = 2000  # TM2.b
 
 # MIM (section 6.11)
 MIM_WIDTH = 1140  # MIM.a
