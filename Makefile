@@ -21,8 +21,10 @@ size:
 draw:
 	$(PYTHON) -m lipwend draw $(DESIGN)/sizing.toml --out build/gds
 
+# signoff's Magic cannot extract a coil, so pa35_output is signed off on our own netlist
 extract: draw
 	signoff extract signoff/pa35.toml pa35_switch
+	$(PYTHON) -m lipwend extract pa35_output --probe D --probe X --probe G --probe VDD --probe RFOUT
 
 signoff:
 	signoff run signoff/pa35.toml

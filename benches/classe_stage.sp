@@ -2,7 +2,7 @@
 
 * The runner puts the corner's models, the network values and the switch's subcircuit ahead of this
 * deck: .param f0_hz vdd gate_high periods route_h l_feed_h c_decap_f l_series_h c0_f c_match_f
-* c_shunt_f r_load_ohm, and .subckt stage_switch d g s.
+* c_shunt_f r_load_ohm c_coil_f, and .subckt stage_switch d g s.
 
 .param period = {1 / f0_hz}
 .param edge = 20p
@@ -19,6 +19,8 @@
 
 * SWITCH, 50 % DUTY AT MID-SWING
 XSW d g 0 stage_switch
+* the feed coil's oxide capacitance at the drain, which the switch's MIM leaves out
+CCOIL d 0 {c_coil_f}
 VG g 0 pulse(0 {gate_high} 0 {edge} {edge} {period / 2 - edge} {period})
 
 * SUPPLY ROUTE, DECAP AND FINITE FEED

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import classe, extract, ngspice, spec as spec_reader
+from . import classe, coilcheck, extract, ngspice, spec as spec_reader
 
 
 def command_size(args):
@@ -21,13 +21,15 @@ def command_size(args):
 
 def command_draw(args):
     from . import size
-    from .layout import switch
+    from .layout import output, switch
     result = size.read_sizing(args.sizing)
     try:
         cell = size.switch_cell(result)
+        stage = size.output_cell(result)
     except KeyError as error:
-        raise ValueError(f"{args.sizing} has no switch value {error}") from None
+        raise ValueError(f"{args.sizing} has no value {error}") from None
     print(switch.write(cell, Path(args.out)))
+    print(output.write(stage, Path(args.out)))
 
 
 def command_compare(args):
@@ -54,6 +56,26 @@ def command_stage(args):
     print(f"class-E stage at {sizing['network']['f0_hz'] / 1e9:g} GHz, switch {switch}, "
           f"{args.periods} periods; ideal passives, ideal gate drive, no spiral model")
     print(stage.table(results))
+
+
+def command_extract(args):
+    from . import extraction
+    result = extraction.extract_cell(Path(args.gds or f"build/gds/{args.cell}.gds"), args.cell,
+                                     Path(args.schematic or f"design/pa35/{args.cell}.spice"), Path(args.out),
+                                     probed=tuple(args.probe))
+    for placed in result.placed:
+        print(f"coil check {placed.name}: {placed.verdict.reason}")
+    failed = 0
+    for instance, coil, agrees in result.geometry:
+        drawn = f"w {coil.w:g} s {coil.s:g} d {coil.d:g} nr_r {coil.turns}"
+        wanted = f"w {instance.coil.w:g} s {instance.coil.s:g} d {instance.coil.d:g} nr_r {instance.coil.turns}"
+        print(f"geometry check {instance.name}: {'pass' if agrees else 'FAIL'}, drawn {drawn}, schematic {wanted}")
+        failed += not agrees
+    for line in result.coupling.read_text().splitlines()[1:]:
+        print(f"coupling {line}")
+    print(result.netlist)
+    if failed:
+        print(f"{failed} coils were drawn unlike their schematic instance; the netlist carries the drawn values")
 
 
 def main(argv=None):
@@ -89,11 +111,19 @@ def main(argv=None):
     bench.add_argument("--workers", type=int, default=min(5, os.cpu_count() or 1))
     bench.set_defaults(run=command_stage)
 
+    own = commands.add_parser("extract", help="own extraction of a cell with coils: coil check, Magic, spiral model")
+    own.add_argument("cell")
+    own.add_argument("--gds")
+    own.add_argument("--schematic")
+    own.add_argument("--out", default="build/own")
+    own.add_argument("--probe", action="append", default=[], help="a net that a bench probes (repeatable)")
+    own.set_defaults(run=command_extract)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (spec_reader.SpecError, classe.SizingError, extract.ExtractError, ngspice.NgspiceError,
-            ValueError) as error:
+    except (spec_reader.SpecError, classe.SizingError, extract.ExtractError, coilcheck.CoilError,
+            ngspice.NgspiceError, ValueError) as error:
         print(f"lipwend {args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -7,8 +7,8 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from . import cells, classe, corners as corner_table, devices, extract
-from .layout import switch as switch_layout
+from . import cells, classe, corners as corner_table, devices, extract, spiral
+from .layout import coil as coil_layout, output as output_layout, switch as switch_layout
 from .spec import Spec
 
 RON_BUDGET_DB = 0.3  # extra switch loss allowed at the worst corner over tt
@@ -28,16 +28,18 @@ def ron_ratio_limit(ron_ratio, loss_factor):
     return (1 - kept) / loss_factor
 
 
-def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0) -> dict:
+def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0, coil_ff: float = 0.0) -> dict:
     """fits maps corner name to a DeviceFit ('tt' among them), mim_scale to the MIM area factor.
 
-    wiring_ff is the drawn cell's wiring capacitance from the drain to every other net.
+    wiring_ff is the drawn cell's wiring capacitance from the drain to every other net, coil_ff the
+    oxide capacitance that the feed and series coils put on the drain.
     """
     design = spec.design
     if "tt" not in fits:
         raise classe.SizingError("the device fits have no tt corner")
-    if not (math.isfinite(wiring_ff) and wiring_ff >= 0):
-        raise classe.SizingError(f"wiring capacitance {wiring_ff} fF must be a number at or above 0")
+    for name, value in (("wiring", wiring_ff), ("coil", coil_ff)):
+        if not (math.isfinite(value) and value >= 0):
+            raise classe.SizingError(f"{name} capacitance {value} fF must be a number at or above 0")
 
     # LOAD NETWORK
     pout_w = classe.dbm_to_w(spec.pout_dbm + design.loss_margin_db)
@@ -65,12 +67,12 @@ def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0) -> dic
     # trim, so a metal change can re-centre the class-E tuning.
     shunt_ff = network.c_shunt_f * 1e15
     device_ff = fits["tt"].cd_vdd_ff_um * width
-    own_ff = device_ff + wiring_ff
+    own_ff = device_ff + wiring_ff + coil_ff
     if own_ff > (1 + CD_WINDOW) * shunt_ff:
         raise classe.SizingError(
-            f"switch drain capacitance {device_ff:.1f} fF and wiring {wiring_ff:.1f} fF exceed the class-E "
-            f"shunt {shunt_ff:.1f} fF by more than {CD_WINDOW:.0%} at R_E {network.r_e_ohm:.1f} ohm; "
-            "lower the switch width or R_E")
+            f"switch drain capacitance {device_ff:.1f} fF, wiring {wiring_ff:.1f} fF and coils {coil_ff:.1f} fF "
+            f"exceed the class-E shunt {shunt_ff:.1f} fF by more than {CD_WINDOW:.0%} at R_E "
+            f"{network.r_e_ohm:.1f} ohm; lower the switch width or R_E")
     trim = own_ff > shunt_ff - cells.cmim_ff(cells.CMIM_MIN_UM)
     drawn_ff = cells.cmim_ff(cells.CMIM_MIN_UM) if trim else shunt_ff - own_ff
     device = cells.SwitchCell(l_um=design.switch_l_um, finger_w_um=design.finger_w_um, fingers=fingers,
@@ -96,16 +98,105 @@ def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0) -> dic
                           "cd_vdd_ff_um": fit.cd_vdd_ff_um, "cgg_ff_um": fit.cgg_ff_um}
                    for name, fit in fits.items()},
         "switch": cell.as_dict() | {"w_um": width, "device_cd_ff": device_ff, "wiring_ff": wiring_ff,
-                                    "mim_ff": mim_ff, "mim_trim": trim, "drawn_target_ff": drawn_ff,
+                                    "coil_ff": coil_ff, "mim_ff": mim_ff, "mim_trim": trim,
+                                    "drawn_target_ff": drawn_ff,
                                     "gate_high_v": design.gate_high_v, "gate_bias_v": design.gate_bias_v},
         "limits": {
             "ron_max_ohm": ratio_max * network.r_e_ohm,
-            "cdvdd_min_ff": (1 - CD_WINDOW) * shunt_ff,
-            "cdvdd_max_ff": (1 + CD_WINDOW) * shunt_ff,
-            "cd0_max_ff": CD0_MAX * shunt_ff,
+            "cdvdd_min_ff": (1 - CD_WINDOW) * shunt_ff - coil_ff,
+            "cdvdd_max_ff": (1 + CD_WINDOW) * shunt_ff - coil_ff,
+            "cd0_max_ff": CD0_MAX * shunt_ff - coil_ff,
         },
         "predicted": predicted,
     }
+
+
+# OUTPUT STAGE
+
+def hottest(corner_list):
+    """The corner where TopMetal2 is most resistive, where every coil's Q floor is held."""
+    return max(corner_list, key=lambda corner: (corner.params["rsh_tm2"] * (1 + spiral.TC_TM2 * (corner.temp - 27)),
+                                                corner.temp))
+
+
+def design_coils(spec: Spec, network: dict, corner_list) -> dict:
+    """Least coil above the Q floor for the feed and for the series inductance, as drawn."""
+    corner = hottest(corner_list)
+    coils = {}
+    for name, key in (("feed", "l_feed_h"), ("series", "l_series_h")):
+        try:
+            coil = spiral.smallest_coil(network[key], spec.design.coil_q_min, spec.f0_hz,
+                                        corner.params["rsh_tm2"], corner.params["rsh_tm1"], corner.temp,
+                                        (spiral.W_MIN, spec.design.coil_w_max_um), drawable=coil_layout.drawable)
+        except spiral.SpiralError as error:
+            raise classe.SizingError(f"{name} coil of {network[key] * 1e9:.3f} nH at {corner.name}: {error}") from None
+        coils[name] = coil_layout.drawn(coil)
+    return coils
+
+
+def coil_drain_ff(coils: dict) -> float:
+    """The feed's drain end; the series coil hangs from C0, so none of its capacitance reaches the drain."""
+    return spiral.oxide_capacitance(coils["feed"]) / 2 * 1e15
+
+
+def retune(network: dict, series, r_load_ohm: float, coil_ohm: float, bisection_steps=200) -> tuple:
+    """C0 and the L-match MIM that give the sized impedance at f0 with the series coil's oxide capacitance.
+
+    The branch runs drain, C0, node X, series coil, RFOUT. Half the coil's oxide capacitance sits at X and
+    half at RFOUT, where the L-match MIM absorbs it. The shunt at RFOUT is found so that X sees the real
+    part R_E, the coil's own series resistance coil_ohm included, then C0 restores the reactance.
+    Returns (C0, drawn L-match MIM) in farad.
+    """
+    omega = 2 * math.pi * network["f0_hz"]
+    coil = coil_ohm + 1j * omega * spiral.inductance(series)
+    half = spiral.oxide_capacitance(series) / 2
+    load = lambda shunt: 1 / (1 / r_load_ohm + 1j * omega * shunt)
+    wanted = 1j * omega * network["l_series_h"] + 1 / (1j * omega * network["c0_f"]) + load(network["c_match_f"])
+    at_x = lambda shunt: 1 / (1j * omega * half + 1 / (coil + load(shunt)))
+
+    low, high = half, 100 / (omega * r_load_ohm)
+    if not at_x(low).real >= wanted.real >= at_x(high).real:
+        raise classe.SizingError(
+            f"the series coil's {2 * half * 1e15:.1f} fF of oxide capacitance leaves no L-match that gives "
+            f"R_E {wanted.real:.2f} ohm at f0; the real part at X runs from {at_x(low).real:.2f} to "
+            f"{at_x(high).real:.2f} ohm")
+    for _ in range(bisection_steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if at_x(middle).real > wanted.real else (low, middle)
+    shunt = (low + high) / 2
+    rest = at_x(shunt).imag - wanted.imag
+    if not rest > 0:
+        raise classe.SizingError(f"C0 would need a reactance of {-rest:.1f} ohm of the wrong sign")
+    return 1 / (omega * rest), shunt - half
+
+
+def output_values(spec: Spec, result: dict, coils: dict, corner_list) -> dict:
+    network = result["network"]
+    pitch, k = output_layout.coil_pitch(coils["feed"], coils["series"])
+    values = {"pitch_um": pitch, "k": k, "q_corner": hottest(corner_list).name}
+    for name, coil in coils.items():
+        values |= {f"{name}_w_um": coil.w, f"{name}_s_um": coil.s, f"{name}_d_um": coil.d,
+                   f"{name}_turns": coil.turns, f"{name}_outer_um": coil.outer,
+                   f"{name}_l_nh": spiral.inductance(coil) * 1e9,
+                   f"{name}_cox_ff": spiral.oxide_capacitance(coil) * 1e15}
+    typical = next(corner for corner in corner_list if corner.name == "tt")
+    coil_ohm = spiral.ac_resistance(coils["series"], spec.f0_hz, typical.params["rsh_tm2"], typical.params["rsh_tm1"],
+                                    typical.temp)
+    c0_f, c_match_f = retune(network, coils["series"], spec.load_ohm, coil_ohm)
+    values |= {"c0_ff": c0_f * 1e15, "c_match_ff": c_match_f * 1e15}
+    for name, farad in (("decap", network["c_decap_f"]), ("c0", c0_f), ("c_match", c_match_f)):
+        units, side = cells.cmim_array(farad * 1e15, spec.design.mim_unit_max_um)
+        values |= {f"{name}_units": units, f"{name}_side_um": side}
+    return values
+
+
+def output_cell(result: dict) -> cells.OutputCell:
+    values = result["output"]
+    coils = {name: spiral.Coil(w=values[f"{name}_w_um"], s=values[f"{name}_s_um"], d=values[f"{name}_d_um"],
+                               turns=values[f"{name}_turns"]) for name in ("feed", "series")}
+    arrays = {name: (values[f"{name}_units"], values[f"{name}_side_um"]) for name in ("decap", "c0", "c_match")}
+    return cells.OutputCell(switch=switch_cell(result), feed=coils["feed"], series=coils["series"],
+                            pitch_um=values["pitch_um"], **arrays)
 
 
 def read_sizing(path) -> dict:
@@ -179,13 +270,18 @@ def run(spec: Spec, limits_path, out: Path, workers: int, build=Path("build")):
     bare = replace(switch_cell(size(spec, fits, scale)), mim_units=0)
     gds = switch_layout.write(bare, build / "size")
     wiring_ff = extract.net_total(extract.wiring(gds, bare.name, build / "size" / "magic"), "D") * 1e15
-    result = size(spec, fits, scale, wiring_ff)
+    coils = design_coils(spec, size(spec, fits, scale)["network"], corner_list)
+    result = size(spec, fits, scale, wiring_ff, coil_drain_ff(coils))
+    result["output"] = output_values(spec, result, coils, corner_list)
     cell = switch_cell(result)
+    stage = output_cell(result)
 
     source = Path(spec.path).as_posix()
     sizing = to_toml({"spec": {"source": source, "name": spec.name}} | result,
                      f"generated by lipwend size from {source}, do not edit")
     netlist = cells.switch_netlist(cell, f"{out.as_posix()}/sizing.toml")
+    stage_netlist = cells.output_netlist(stage, f"{out.as_posix()}/sizing.toml")
     switch_layout.write(cell, build / "gds")
-    write_atomic({"sizing.toml": sizing, f"{cell.name}.spice": netlist}, out)
+    output_layout.write(stage, build / "gds")
+    write_atomic({"sizing.toml": sizing, f"{cell.name}.spice": netlist, f"{stage.name}.spice": stage_netlist}, out)
     return result

@@ -26,6 +26,8 @@ class Design:
     switch_l_um: float = 0.45
     finger_w_um: float = 10.0
     mim_unit_max_um: float = 20.0
+    coil_q_min: float = 12.0
+    coil_w_max_um: float = 12.0
 
 
 @dataclass(frozen=True)
@@ -73,6 +75,8 @@ DESIGN = {
     "switch_l_um": (0, 10),
     "finger_w_um": (0, 100),
     "mim_unit_max_um": (1.14, 75),
+    "coil_q_min": (0, 100),
+    "coil_w_max_um": (2.0, 30),
 }
 
 

@@ -60,9 +60,10 @@ def network_values(sizing: dict) -> dict:
 
 
 def deck(corner: corner_table.Corner, network: dict, switch_text: str, gate_high_v: float,
-         periods=PERIODS) -> str:
+         periods=PERIODS, coil_f=0.0) -> str:
     lines = BENCH.read_text().splitlines(keepends=True)
-    params = (f".param f0_hz={network['f0_hz']:.9g} gate_high={gate_high_v:.6g} periods={periods:d}\n"
+    params = (f".param f0_hz={network['f0_hz']:.9g} gate_high={gate_high_v:.6g} periods={periods:d}"
+              f" c_coil_f={coil_f:.6g}\n"
               + "".join(f".param {key}={network[key]:.9g}\n" for key in DECK_KEYS))
     return lines[0] + corner_table.header(corner) + params + switch_text + "".join(lines[1:])
 
@@ -91,7 +92,9 @@ def run(sizing: dict, netlist: Path | None, corner_list, root: Path, workers=1, 
         if isinstance(gate_high_v, bool) or not isinstance(gate_high_v, (int, float)) or not gate_high_v > 0:
             raise SizingError(f"[switch] gate_high_v missing or not positive: {gate_high_v!r}")
     text = switch_text(netlist, ideal_ron=ideal_ron)
-    jobs = [ngspice.Job(corner.name, deck(corner, network, text, gate_high_v, periods), PRINTED)
+    # the ideal switch carries the whole shunt; a drawn one leaves the feed coil's share to the coil
+    coil_f = 0.0 if netlist is None else sizing.get("switch", {}).get("coil_ff", 0.0) * 1e-15
+    jobs = [ngspice.Job(corner.name, deck(corner, network, text, gate_high_v, periods, coil_f), PRINTED)
             for corner in corner_list]
     results = ngspice.run_many(jobs, root, workers)
     return [StageResult(corner=corner.name, **{key: values[key] for key in PRINTED},

@@ -19,7 +19,7 @@ def fit(corner, ron_w, cd_vdd, cd_zero=None):
 
 @pytest.fixture(scope="module")
 def pa35():
-    return spec.load(ROOT / "specs" / "pa35.toml")
+    return spec.load(ROOT / "tests" / "cases" / "size" / "pa35_q5.toml")
 
 
 # R_E 44.9415 ohm and a shunt of 481.698 fF at 8.5 dBm, 0.55 V of swing, Q_L 5, feed 2 R_E, 1 nH route
@@ -107,7 +107,7 @@ def test_fits_without_tt_are_refused(pa35):
 # REFUSED SPECIFICATIONS WRITE NOTHING
 
 @pytest.mark.parametrize("old, new, message", [
-    ("vds_max_v = 3.0", "vds_max_v = 2.5", "peak drain voltage 2.668 V at supply 0.735 V exceeds the rating"),
+    ("vds_max_v = 3.0", "vds_max_v = 2.5", "peak drain voltage 2.692 V at supply 0.735 V exceeds the rating"),
     ("f_high_hz = 3.8e9\nf0_hz = 3.5e9", "f_high_hz = 15e9\nf0_hz = 14e9", "switch on-resistance"),
     ("pout_dbm = 5 ", "pout_dbm = 1 ", "is not below the load 50 ohm"),
 ])

@@ -64,9 +64,9 @@ def test_nan_refused(tmp_path):
 
 
 def test_q_loaded_just_past_limit(tmp_path):
-    assert spec.load(edited(tmp_path, r"^q_loaded = 5", "q_loaded = 1.79")).design.q_loaded == 1.79
+    assert spec.load(edited(tmp_path, r"^q_loaded = \S+", "q_loaded = 1.79")).design.q_loaded == 1.79
     with pytest.raises(spec.SpecError, match="q_loaded"):
-        spec.load(edited(tmp_path, r"^q_loaded = 5", "q_loaded = 1.78"))
+        spec.load(edited(tmp_path, r"^q_loaded = \S+", "q_loaded = 1.78"))
 
 
 def test_gate_high_just_past_rating(tmp_path):

@@ -315,3 +315,17 @@ def coil_layout(coil: Coil, name: str, lead_um: float = 10.0, margin_um: float =
     canvas = Canvas(layout, layout.create_cell(name))
     ports = draw_coil(canvas, coil, 0, 0, lead_um, margin_um, pins=("LA", "LB"))
     return layout, ports
+
+
+def drawn(coil: Coil) -> Coil:
+    """The coil as the generator draws it, its sizes snapped to the grid."""
+    winding = realise(coil)
+    return replace(coil, w=winding.w / 1000, s=winding.s / 1000, d=winding.d / 1000)
+
+
+def drawable(coil: Coil) -> bool:
+    try:
+        realise(coil)
+    except ValueError:
+        return False
+    return True

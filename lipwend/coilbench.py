@@ -1,0 +1,90 @@
+"""L and Q of every coil of an extracted netlist at f0, each coil alone with its own capacitors."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import ngspice
+from .extraction import COIL_MODEL
+
+F0_HZ = 3.5e9
+LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+" + COIL_MODEL + r"\s+(.*)$", re.IGNORECASE)
+CAP = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)$")
+
+DECK = """* {name} alone: LA driven, LB to ground
+.include {header}
+XL la 0 0 {model} {parameters}
+{caps}VIN la 0 dc 0 ac 1
+.ac lin 1 {freq:.6g} {freq:.6g}
+.control
+set numdgt=10
+run
+let z = -v(la) / i(vin)
+let l_nh = 1e9 * imag(z) / (2 * pi * {freq:.6g})
+let q = imag(z) / real(z)
+let r_ohm = real(z)
+print l_nh q r_ohm
+.endc
+.end
+"""
+
+
+class CoilBenchError(RuntimeError):
+    pass
+
+
+def coils(text: str) -> list[dict]:
+    """Each coil instance with the explicit capacitors that the extraction wrote at its ends."""
+    lines = [line.strip() for line in text.splitlines()]
+    found = []
+    for line in lines:
+        match = LINE.match(line)
+        if match:
+            found.append({"name": match[1], "la": match[2], "lb": match[3], "parameters": match[5], "caps": []})
+    if not found:
+        raise CoilBenchError("the netlist holds no coil")
+    for line in lines:
+        match = CAP.match(line)
+        if not match:
+            continue
+        for coil in found:
+            if match[1].upper() == f"C{coil['name']}_LA".upper():
+                coil["caps"].append(match[4])
+    for coil in found:
+        if len(coil["caps"]) != 1:
+            raise CoilBenchError(f"{coil['name']}: {len(coil['caps'])} oxide capacitors at LA, need one")
+    return found
+
+
+def deck(coil: dict, header: str, freq=F0_HZ) -> str:
+    caps = f"CLA la 0 {coil['caps'][0]}\n"
+    return DECK.format(name=coil["name"], header=header, model=COIL_MODEL, parameters=coil["parameters"],
+                       caps=caps, freq=freq)
+
+
+def main(argv=None):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not header or not netlist or not folder:
+        print("coilbench: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
+        return 2
+    try:
+        found = coils(Path(netlist).read_text())
+        for coil in found:
+            values = ngspice.run(deck(coil, header), Path(folder) / coil["name"].lower(), ("l_nh", "q"))
+            label = coil["name"].lower().removeprefix("x")
+            if not (math.isfinite(values["l_nh"]) and values["l_nh"] > 0):
+                raise CoilBenchError(f"{coil['name']}: L {values['l_nh']} nH is no inductance")
+            print(f"{label}_l_nh = {values['l_nh']:.6g}")
+            print(f"{label}_q = {values['q']:.6g}")
+    except (OSError, CoilBenchError, ngspice.NgspiceError) as error:
+        print(f"coilbench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

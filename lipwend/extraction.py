@@ -1,0 +1,297 @@
+"""Own extraction of cells with coils: coil check, Magic on the rest, the spiral model attached."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import coilcheck, spiral
+from .extract import KIT, ExtractError
+from .ngspice import kit_root
+
+TT_RSH = {"rsh_tm1": 0.018, "rsh_tm2": 0.011}  # typical corner of the limits file, at 27 C
+K_MIN = 0.005
+COIL_MODEL = "inductor2"
+COIL_INDUCTOR = "L1"  # the series inductor inside the model, for K lines
+
+MAGIC_SCRIPT = """crashbackups stop
+drc off
+gds read {gds}
+load {cell}
+select top cell
+expand
+extract do local
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o {cell}.magic.spice
+puts "EXTRACTED {cell}"
+quit -noprompt
+"""
+
+# METAL STACK FOR LABEL TRACING
+STACK = [("Metal1", (8, 0), (8, 25)), ("Via1", (19, 0), None), ("Metal2", (10, 0), (10, 25)),
+         ("Via2", (29, 0), None), ("Metal3", (30, 0), (30, 25)), ("Via3", (49, 0), None),
+         ("Metal4", (50, 0), (50, 25)), ("Via4", (66, 0), None), ("Metal5", (67, 0), (67, 25)),
+         ("TopVia1", (125, 0), None), ("TopMetal1", (126, 0), (126, 25)), ("TopVia2", (133, 0), None),
+         ("TopMetal2", (134, 0), (134, 25))]
+INSTANCE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+" + COIL_MODEL + r"\s+(.*)$", re.IGNORECASE)
+PARAMETER = re.compile(r"(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)")
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
+
+
+@dataclass(frozen=True)
+class CoilInstance:
+    name: str
+    la: str
+    lb: str
+    sub: str
+    coil: spiral.Coil
+
+
+@dataclass(frozen=True)
+class PlacedCoil:
+    name: str  # the schematic instance it stands for
+    la: str
+    lb: str
+    coil: spiral.Coil  # as measured from the polygons
+    x_um: float
+    y_um: float  # centre of the turns
+    verdict: coilcheck.Verdict
+
+
+def schematic_coils(text: str) -> list[CoilInstance]:
+    """inductor2 instances of a schematic netlist, w, s and d in um."""
+    found = []
+    for line in text.splitlines():
+        match = INSTANCE.match(line.strip())
+        if not match:
+            if COIL_MODEL in line.lower() and not line.lstrip().startswith("*"):
+                raise ExtractError(f"unparsed coil line: {line!r}")
+            continue
+        values = {}
+        for key, number, unit in PARAMETER.findall(match[5]):
+            if unit.lower() not in SCALE:
+                raise ExtractError(f"unparsed value {key}={number}{unit} in {line!r}")
+            values[key.lower()] = float(number) * SCALE[unit.lower()]
+        missing = [key for key in ("w", "s", "d", "nr_r") if key not in values]
+        if missing:
+            raise ExtractError(f"{match[1]} lacks {', '.join(missing)}")
+        try:
+            coil = spiral.Coil(w=values["w"] * 1e6, s=values["s"] * 1e6, d=values["d"] * 1e6,
+                               turns=int(round(values["nr_r"])))
+        except spiral.SpiralError as error:
+            raise ExtractError(f"{match[1]}: {error}") from error
+        found.append(CoilInstance(match[1], match[2], match[3], match[4], coil))
+    return found
+
+
+def schematic_ports(text: str, cell_name: str) -> list:
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell_name:
+            return words[2:]
+    raise ExtractError(f"the schematic holds no .subckt {cell_name}")
+
+
+def label_nets(layout: db.Layout, cell: db.Cell, points: dict) -> dict:
+    """Name of the labelled net under each (layer name, db.Point); None where the net has no label."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name, drawing, text in STACK:
+        layers[name] = l2n.make_layer(layout.layer(*drawing), name)
+        if text is not None:
+            layers[name + ".text"] = l2n.make_text_layer(layout.layer(*text), name + ".text")
+    metals = [name for name, _, text in STACK if text is not None]
+    for name in metals:
+        l2n.connect(layers[name])
+        l2n.connect(layers[name], layers[name + ".text"])
+    for below, cut, above in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
+        l2n.connect(layers[below[0]], layers[cut[0]])
+        l2n.connect(layers[cut[0]], layers[above[0]])
+    l2n.extract_netlist()
+
+    names = {}
+    for key, (layer, point) in points.items():
+        net = l2n.probe_net(layers[layer], point)
+        names[key] = net.name if net is not None and net.name else None
+    return names
+
+
+def strip_coils(layout: db.Layout, cell: db.Cell, sites: list) -> None:
+    """Coil metal inside each IND region removed, the pin boxes kept as stubs."""
+    cell.flatten(True)
+    for site in sites:
+        keep = db.Region()
+        for _, polygon in site.pins.values():
+            keep.insert(polygon)
+        cut = site.outline - keep
+        for name in ("TopMetal2", "TopVia2", "TopMetal1"):
+            layer = layout.find_layer(*coilcheck.LAYERS[name])
+            if layer is None:
+                continue
+            shapes = cell.shapes(layer)
+            remaining = db.Region(shapes) - cut
+            shapes.clear()
+            shapes.insert(remaining)
+    for name in ("IND", "IND.pin", "IND.text"):
+        layer = layout.find_layer(*coilcheck.LAYERS[name])
+        if layer is not None:
+            cell.shapes(layer).clear()
+
+
+def run_magic(gds: Path, cell: str, folder: Path) -> str:
+    magic = shutil.which("magic")
+    if magic is None:
+        raise ExtractError("magic is not on PATH")
+    rcfile = kit_root() / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
+    if not rcfile.is_file():
+        raise ExtractError(f"no Magic set-up at {rcfile}")
+    script = folder / "extract.tcl"
+    script.write_text(MAGIC_SCRIPT.format(gds=gds.resolve(), cell=cell))
+    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script.resolve())],
+                          cwd=folder, env=dict(os.environ, PDK=KIT), capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "magic.log").write_text(log)
+    netlist = folder / f"{cell}.magic.spice"
+    if done.returncode or f"EXTRACTED {cell}" not in log or not netlist.is_file():
+        raise ExtractError(f"Magic did not extract {cell}; see {folder / 'magic.log'}")
+    return netlist.read_text()
+
+
+def centre_of_turns(site: coilcheck.Site, coil: spiral.Coil):
+    box = site.tm2.bbox()
+    return box.center().x / 1000, box.top / 1000 - coil.outer / 2
+
+
+def coupling(placed: list[PlacedCoil]) -> list[tuple]:
+    """Every pair at k >= K_MIN, as (name a, name b, k), by the Neumann sum over the drawn centre lines."""
+    pairs = []
+    for index, first in enumerate(placed):
+        for second in placed[index + 1:]:
+            k = spiral.coupling(first.coil, first.x_um, first.y_um, second.coil, second.x_um, second.y_um)
+            if abs(k) >= K_MIN:
+                pairs.append((first.name, second.name, k))
+    return pairs
+
+
+@dataclass
+class Extraction:
+    netlist: Path
+    coupling: Path
+    placed: list
+    geometry: list  # (instance, drawn Coil, schematic Coil, agrees)
+    magic_nets: set
+
+
+def extract_cell(gds: Path, cell_name: str, schematic: Path, folder: Path, probed=()) -> Extraction:
+    """Our netlist of a cell with coils, in folder/<cell>.spice, and its coupling table beside it."""
+    gds, schematic, folder = Path(gds), Path(schematic), Path(folder)
+    for path in (gds, schematic):
+        if not path.is_file():
+            raise ExtractError(f"{path} not found")
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise ExtractError(f"{gds} holds no cell {cell_name}")
+    instances = schematic_coils(schematic.read_text())
+
+    # COIL CHECK
+    sites = coilcheck.sites(layout, cell)
+    if len(sites) != len(instances):
+        raise ExtractError(f"{cell_name}: {len(sites)} IND regions drawn, {len(instances)} coils in the schematic")
+    measured, verdicts = [], []
+    for site in sites:
+        coil = coilcheck.measure(site)
+        model = spiral.dc_resistance(coil, TT_RSH["rsh_tm2"], TT_RSH["rsh_tm1"], 27.0)
+        verdict = coilcheck.check(site, model, TT_RSH["rsh_tm2"], TT_RSH["rsh_tm1"])
+        if not verdict.passed:
+            raise ExtractError(f"{cell_name}: coil check failed at IND region {site.index} "
+                               f"{site.centre}: {verdict.reason}")
+        measured.append(coil)
+        verdicts.append(verdict)
+
+    # NETS AT THE PINS, ON THE LAYOUT WITHOUT COIL METAL
+    strip_coils(layout, cell, sites)
+    points = {}
+    for site in sites:
+        for terminal, (layer, polygon) in site.pins.items():
+            points[(site.index, terminal)] = (layer, polygon.bbox().center())
+    nets = label_nets(layout, cell, points)
+    placed, geometry = [], []
+    free = list(instances)
+    for site, coil, verdict in zip(sites, measured, verdicts):
+        la, lb = nets[(site.index, "LA")], nets[(site.index, "LB")]
+        if la is None or lb is None:
+            raise ExtractError(f"{cell_name}: a terminal of the coil at {site.centre} is on a net with no label")
+        match = [instance for instance in free if {instance.la.upper(), instance.lb.upper()} == {la.upper(), lb.upper()}]
+        if len(match) != 1:
+            raise ExtractError(f"{cell_name}: the coil from {la} to {lb} matches {len(match)} schematic coils")
+        instance = match[0]
+        free.remove(instance)
+        x, y = centre_of_turns(site, coil)
+        placed.append(PlacedCoil(instance.name, la, lb, coil, x, y, verdict))
+        agrees = all(math.isclose(getattr(coil, key), getattr(instance.coil, key), rel_tol=1e-3)
+                     for key in ("w", "s", "d")) and coil.turns == instance.coil.turns
+        geometry.append((instance, coil, agrees))
+
+    # MAGIC ON THE REST
+    folder.mkdir(parents=True, exist_ok=True)
+    stripped = folder / f"{cell_name}.stripped.gds"
+    layout.write(str(stripped))
+    text = run_magic(stripped, cell_name, folder)
+    lines = text.splitlines()
+    ports = schematic_ports(schematic.read_text(), cell_name)
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell_name.lower()} ")]
+    if len(heads) != 1:
+        raise ExtractError(f"{cell_name}: Magic's netlist holds {len(heads)} .subckt {cell_name} lines, need one")
+    # Magic makes every labelled net a port; the schematic's ports and order are kept, probed nets stay inside
+    found = lines[heads[0]].split()[2:]
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise ExtractError(f"{cell_name}: ports {', '.join(missing)} have no label in the layout")
+    lines[heads[0]] = f".subckt {cell_name} {' '.join(ports)}"
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".ends"]
+    if len(ends) != 1:
+        raise ExtractError(f"{cell_name}: Magic's netlist holds {len(ends)} .ends lines, need one")
+    magic_nets = set()
+    for line in lines:
+        if line and line[0] in "XxCcRrMm":
+            magic_nets.update(line.split()[1:3])
+    missing = [name for name in probed if name not in magic_nets]
+    if missing:
+        raise ExtractError(f"{cell_name}: probed nets {', '.join(missing)} have no label in the extracted netlist")
+
+    # SPIRAL MODEL, OXIDE CAPACITANCE OUTSIDE IT
+    added = [f"* coils by lipwend.extraction, drawn geometry, oxide capacitance as explicit capacitors"]
+    for placed_coil, (instance, coil, _) in zip(placed, geometry):
+        order = (placed_coil.la, placed_coil.lb)
+        half = spiral.oxide_capacitance(coil) / 2
+        added.append(f"{instance.name} {order[0]} {order[1]} {instance.sub} {COIL_MODEL} w={coil.w:.6g}u "
+                     f"s={coil.s:.6g}u d={coil.d:.6g}u nr_r={coil.turns} cox=0")
+        added.append(f"C{instance.name}_LA {order[0]} {instance.sub} {half:.6g}")
+        added.append(f"C{instance.name}_LB {order[1]} {instance.sub} {half:.6g}")
+    lines[ends[0]:ends[0]] = added
+    netlist = folder / f"{cell_name}.spice"
+    netlist.write_text(f"* {cell_name}: own extraction by lipwend.extraction from {gds.name}\n"
+                       + "\n".join(lines) + "\n")
+
+    # COUPLING, FOR OUR OWN BENCHES
+    table = folder / f"{cell_name}.coupling"
+    table.write_text("# coil pairs at k >= 0.005, Neumann sum over the drawn centre lines\n"
+                     + "".join(f"{a} {b} {k:.5f}\n" for a, b, k in coupling(placed)))
+    return Extraction(netlist, table, placed, geometry, magic_nets)
