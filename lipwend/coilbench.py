@@ -13,19 +13,25 @@ F0_HZ = 3.5e9
 LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+" + COIL_MODEL + r"\s+(.*)$", re.IGNORECASE)
 CAP = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)$")
 
+# The coil alone (its series branch) and the coil with the capacitor at its driven end, LB to ground.
 DECK = """* {name} alone: LA driven, LB to ground
 .include {header}
 XL la 0 0 {model} {parameters}
+XLC lac 0 0 {model} {parameters}
 {caps}VIN la 0 dc 0 ac 1
+VINC lac 0 dc 0 ac 1
 .ac lin 1 {freq:.6g} {freq:.6g}
 .control
 set numdgt=10
 run
 let z = -v(la) / i(vin)
+let zc = -v(lac) / i(vinc)
 let l_nh = 1e9 * imag(z) / (2 * pi * {freq:.6g})
 let q = imag(z) / real(z)
 let r_ohm = real(z)
-print l_nh q r_ohm
+let l_eff_nh = 1e9 * imag(zc) / (2 * pi * {freq:.6g})
+let q_eff = imag(zc) / real(zc)
+print l_nh q r_ohm l_eff_nh q_eff
 .endc
 .end
 """
@@ -59,7 +65,7 @@ def coils(text: str) -> list[dict]:
 
 
 def deck(coil: dict, header: str, freq=F0_HZ) -> str:
-    caps = f"CLA la 0 {coil['caps'][0]}\n"
+    caps = f"CLA lac 0 {coil['caps'][0]}\n"
     return DECK.format(name=coil["name"], header=header, model=COIL_MODEL, parameters=coil["parameters"],
                        caps=caps, freq=freq)
 
@@ -74,12 +80,13 @@ def main(argv=None):
     try:
         found = coils(Path(netlist).read_text())
         for coil in found:
-            values = ngspice.run(deck(coil, header), Path(folder) / coil["name"].lower(), ("l_nh", "q"))
-            label = coil["name"].lower().removeprefix("x")
+            values = ngspice.run(deck(coil, header), Path(folder) / coil["name"].lower(),
+                                 ("l_nh", "q", "l_eff_nh", "q_eff"))
+            label = coil["name"].lower()
             if not (math.isfinite(values["l_nh"]) and values["l_nh"] > 0):
                 raise CoilBenchError(f"{coil['name']}: L {values['l_nh']} nH is no inductance")
-            print(f"{label}_l_nh = {values['l_nh']:.6g}")
-            print(f"{label}_q = {values['q']:.6g}")
+            for key in ("l_nh", "q", "l_eff_nh", "q_eff"):
+                print(f"{label}_{key} = {values[key]:.6g}")
     except (OSError, CoilBenchError, ngspice.NgspiceError) as error:
         print(f"coilbench: {error}", file=sys.stderr)
         return 1
