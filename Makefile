@@ -4,9 +4,9 @@ PYTHON ?= python3
 SPEC ?= specs/pa35.toml
 DESIGN := design/pa35
 
-.PHONY: pa35 test deps size draw extract signoff compare stage clean
+.PHONY: pa35 test deps size draw extract signoff compare stage output clean
 
-pa35: deps size signoff compare stage
+pa35: deps size signoff compare stage output
 
 # the stage tests run on the extracted switch of the committed sizing
 test: deps extract
@@ -35,6 +35,10 @@ compare:
 stage: extract
 	$(PYTHON) -m lipwend stage $(DESIGN)/sizing.toml --switch $(DESIGN)/pa35_switch.spice --root build/stage/schematic
 	$(PYTHON) -m lipwend stage $(DESIGN)/sizing.toml --switch build/extracted/pa35_switch.spice --root build/stage/extracted
+
+# signoff refuses K lines in an extracted netlist, so the coils' coupling is simulated here
+output: extract
+	$(PYTHON) -m lipwend output
 
 clean:
 	rm -rf build

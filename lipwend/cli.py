@@ -78,6 +78,15 @@ def command_extract(args):
         print(f"{failed} coils were drawn unlike their schematic instance; the netlist carries the drawn values")
 
 
+def command_output(args):
+    from . import corners, outputbench
+    corner_list = corners.load_corners(args.limits)
+    results = outputbench.run(Path(args.netlist), Path(args.coupling), corner_list, Path(args.root), args.workers)
+    print(f"pa35_output on {args.netlist}, ideal gate drive, 1 nH on VDD, with and without the K lines of "
+          f"{args.coupling}")
+    print(outputbench.table(results))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lipwend")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -119,11 +128,19 @@ def main(argv=None):
     own.add_argument("--probe", action="append", default=[], help="a net that a bench probes (repeatable)")
     own.set_defaults(run=command_extract)
 
+    output = commands.add_parser("output", help="the output-stage bench on our netlist, with and without K lines")
+    output.add_argument("--netlist", default="build/own/pa35_output.spice")
+    output.add_argument("--coupling", default="build/own/pa35_output.coupling")
+    output.add_argument("--limits", default="signoff/pa35.limits.toml")
+    output.add_argument("--root", default="build/output")
+    output.add_argument("--workers", type=int, default=min(5, os.cpu_count() or 1))
+    output.set_defaults(run=command_output)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (spec_reader.SpecError, classe.SizingError, extract.ExtractError, coilcheck.CoilError,
-            ngspice.NgspiceError, ValueError) as error:
+            ngspice.NgspiceError, ValueError, RuntimeError) as error:
         print(f"lipwend {args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0
