@@ -4,19 +4,12 @@ import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
-import numpy as np
 import klayout.pex as pex
+import numpy as np
 
+from .layout.tech import LAYERS
 from .spiral import Coil, SpiralError
 
-LAYERS = {
-    "TopMetal2": (134, 0),
-    "TopVia2": (133, 0),
-    "TopMetal1": (126, 0),
-    "IND": (27, 0),
-    "IND.pin": (27, 2),
-    "IND.text": (27, 25),
-}
 TERMINALS = ("LA", "LB")
 RTV2_OHM = 1.1  # per 0.9 um TopVia2, SG13G2 Process Specification, section 2.14
 TV2_AREA_UM2 = 0.81

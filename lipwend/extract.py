@@ -58,8 +58,8 @@ def net_total(pairs, net):
     return sum(value for pair, value in pairs.items() if net in pair and pair[0] != pair[1])
 
 
-def wiring(gds: Path, cell: str, folder: Path):
-    """Run Magic on one cell of a GDS file in its own folder; returns the capacitor pairs."""
+def run_magic(gds: Path, cell: str, folder: Path, script: str, netlist: str) -> str:
+    """Run a Magic script on one cell of a GDS file in its own folder; returns the netlist it wrote."""
     magic = shutil.which("magic")
     if magic is None:
         raise ExtractError("magic is not on PATH")
@@ -71,14 +71,19 @@ def wiring(gds: Path, cell: str, folder: Path):
     for entry in folder.iterdir():
         if entry.is_file():
             entry.unlink()
-    script = folder / "extract.tcl"
-    script.write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=cell))
+    path = folder / "extract.tcl"
+    path.write_text(script.format(gds=Path(gds).resolve(), cell=cell))
     environment = dict(os.environ, PDK=KIT)
-    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script.resolve())], cwd=folder,
+    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(path.resolve())], cwd=folder,
                           env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "magic.log").write_text(log)
-    netlist = folder / f"{cell}.spice"
-    if done.returncode or f"EXTRACTED {cell}" not in log or not netlist.is_file():
+    output = folder / netlist
+    if done.returncode or f"EXTRACTED {cell}" not in log or not output.is_file():
         raise ExtractError(f"Magic did not extract {cell}; see {folder / 'magic.log'}")
-    return parse_caps(netlist.read_text())
+    return output.read_text()
+
+
+def wiring(gds: Path, cell: str, folder: Path):
+    """Run Magic on one cell of a GDS file in its own folder; returns the capacitor pairs."""
+    return parse_caps(run_magic(gds, cell, folder, SCRIPT, f"{cell}.spice"))

@@ -1,18 +1,14 @@
 """Own extraction of cells with coils: coil check, Magic on the rest, the spiral model attached."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from . import coilcheck, spiral
-from .extract import KIT, ExtractError
-from .ngspice import kit_root
+from . import coilcheck, extract, spiral
+from .extract import ExtractError
 
 TT_RSH = {"rsh_tm1": 0.018, "rsh_tm2": 0.011}  # typical corner of the limits file, at 27 C
 K_MIN = 0.005
@@ -153,25 +149,6 @@ def strip_coils(layout: db.Layout, cell: db.Cell, sites: list) -> None:
             cell.shapes(layer).clear()
 
 
-def run_magic(gds: Path, cell: str, folder: Path) -> str:
-    magic = shutil.which("magic")
-    if magic is None:
-        raise ExtractError("magic is not on PATH")
-    rcfile = kit_root() / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
-    if not rcfile.is_file():
-        raise ExtractError(f"no Magic set-up at {rcfile}")
-    script = folder / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=gds.resolve(), cell=cell))
-    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script.resolve())],
-                          cwd=folder, env=dict(os.environ, PDK=KIT), capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "magic.log").write_text(log)
-    netlist = folder / f"{cell}.magic.spice"
-    if done.returncode or f"EXTRACTED {cell}" not in log or not netlist.is_file():
-        raise ExtractError(f"Magic did not extract {cell}; see {folder / 'magic.log'}")
-    return netlist.read_text()
-
-
 def centre_of_turns(site: coilcheck.Site, coil: spiral.Coil):
     box = site.tm2.bbox()
     return box.center().x / 1000, box.top / 1000 - coil.outer / 2
@@ -253,7 +230,7 @@ def extract_cell(gds: Path, cell_name: str, schematic: Path, folder: Path, probe
     folder.mkdir(parents=True, exist_ok=True)
     stripped = folder / f"{cell_name}.stripped.gds"
     layout.write(str(stripped))
-    text = run_magic(stripped, cell_name, folder)
+    text = extract.run_magic(stripped, cell_name, folder / "magic", MAGIC_SCRIPT, f"{cell_name}.magic.spice")
     lines = text.splitlines()
     ports = schematic_ports(schematic.read_text(), cell_name)
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell_name.lower()} ")]
@@ -271,7 +248,7 @@ def extract_cell(gds: Path, cell_name: str, schematic: Path, folder: Path, probe
     magic_nets = set()
     for line in lines:
         if line and line[0] in "XxCcRrMm":
-            magic_nets.update(line.split()[1:3])
+            magic_nets.update(word for word in line.split()[1:] if "=" not in word)
     missing = [name for name in probed if name not in magic_nets]
     if missing:
         raise ExtractError(f"{cell_name}: probed nets {', '.join(missing)} have no label in the extracted netlist")
