@@ -14,7 +14,7 @@ TERMINALS = ("LA", "LB")
 RTV2_OHM = 1.1  # per 0.9 um TopVia2, SG13G2 Process Specification, section 2.14
 TV2_AREA_UM2 = 0.81
 R_TOLERANCE = 0.10
-TRIANGLE_UM2 = 4.0
+TRIANGLE_STEPS = 4  # triangle edge of the tesselation: the narrowest width over this, at most 2 um
 
 
 class CoilError(RuntimeError):
@@ -106,15 +106,21 @@ def nets(site: Site) -> list[set]:
         cut_region = db.Region(cut)
         above = [index for index, polygon in enumerate(site.tm2.each()) if not (db.Region(polygon) & cut_region).is_empty()]
         below = [index for index, polygon in enumerate(site.tm1.each()) if not (db.Region(polygon) & cut_region).is_empty()]
-        if len(above) != 1 or len(below) != 1:
-            raise CoilError(f"IND region {site.index}: a TopVia2 at {cut.bbox().center()} lands on "
-                            f"{len(above)} TopMetal2 and {len(below)} TopMetal1 pieces")
-        parent[root(("TopMetal2", above[0]))] = root(("TopMetal1", below[0]))
+        # a cut with nothing above or below joins nothing; check() fails it on its own
+        if above and below:
+            parent[root(("TopMetal2", above[0]))] = root(("TopMetal1", below[0]))
 
     groups = {}
     for key in parent:
         groups.setdefault(root(key), set()).add(key)
     return list(groups.values())
+
+
+def triangle_um2(site: Site) -> float:
+    """Largest triangle of the tesselation, from the narrowest TopMetal2 of the region."""
+    widths = [pair.distance() for pair in site.tm2.width_check(20000, False, db.Metrics.Projection, None, 10)]
+    narrowest = min([value for value in widths if value > 0], default=2000) / 1000
+    return min(2.0, narrowest / TRIANGLE_STEPS) ** 2
 
 
 def resistance(site: Site, rsh_tm2: float, rsh_tm1: float) -> float | None:
@@ -126,7 +132,7 @@ def resistance(site: Site, rsh_tm2: float, rsh_tm1: float) -> float | None:
         conductor.layer = layer
         conductor.resistance = sheet
         conductor.algorithm = pex.Algorithm.Tesselation  # square counting halves a 45 degree strip
-        conductor.triangulation_max_area = TRIANGLE_UM2
+        conductor.triangulation_max_area = triangle_um2(site)
         tech.add_conductor(conductor)
     via = pex.RExtractorTechVia()
     via.cut_layer = cut

@@ -86,6 +86,9 @@ def schematic_coils(text: str) -> list[CoilInstance]:
         missing = [key for key in ("w", "s", "d", "nr_r") if key not in values]
         if missing:
             raise ExtractError(f"{match[1]} lacks {', '.join(missing)}")
+        # the coil check's model reads a strapped coil about 20 % off, so such a coil is refused, not misjudged
+        if values.get("tm1_under", 0):
+            raise ExtractError(f"{match[1]}: coils with TopMetal1 under the turns (tm1_under) are not extracted yet")
         try:
             coil = spiral.Coil(w=values["w"] * 1e6, s=values["s"] * 1e6, d=values["d"] * 1e6,
                                turns=int(round(values["nr_r"])))

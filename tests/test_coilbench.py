@@ -1,0 +1,28 @@
+from pathlib import Path
+
+import pytest
+
+from lipwend import coilbench
+from lipwend.coilbench import CoilBenchError
+
+CASES = Path(__file__).resolve().parent / "cases" / "extraction"
+
+
+def test_coil_and_its_la_capacitor_found():
+    [coil] = coilbench.coils((CASES / "bench.spice").read_text())
+    assert (coil["name"], coil["la"], coil["lb"]) == ("XL1", "A", "B")
+    assert coil["parameters"] == "w=6u s=2u d=60u nr_r=3 cox=0"
+    assert coil["caps"] == ["2.03475e-14"]
+    assert "CLA lac 0 2.03475e-14" in coilbench.deck(coil, "header.lib")
+
+
+@pytest.mark.parametrize("case, message", [("bench_no_coil", "no coil"), ("bench_no_la_cap", "0 oxide capacitors")])
+def test_bad_netlist_raises(case, message):
+    with pytest.raises(CoilBenchError, match=message):
+        coilbench.coils((CASES / f"{case}.spice").read_text())
+
+
+def test_without_environment_returns_2(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert coilbench.main([]) == 2

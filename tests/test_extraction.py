@@ -1,0 +1,181 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from lipwend import coilcheck, ngspice, spiral
+from lipwend.extract import ExtractError
+from lipwend.extraction import K_MIN, TT_RSH, extract_cell, schematic_coils
+from lipwend.layout import tech
+from lipwend.layout.coil import draw_coil
+from lipwend.spiral import Coil
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "extraction"
+LIB = ROOT / "models" / "spiral.lib"
+GDS = ROOT / "build" / "gds" / "pa35_output.gds"
+SCHEMATIC = ROOT / "design" / "pa35" / "pa35_output.spice"
+PAIR_COIL = Coil(6, 2, 60, 3)  # outer 104 um
+
+
+def near(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def committed_gds():
+    if not GDS.is_file():
+        pytest.fail(f"{GDS.relative_to(ROOT)} not found; run make extract first (make test does)")
+    return GDS
+
+
+@pytest.fixture(scope="module")
+def pa35(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pa35")
+    return extract_cell(committed_gds(), "pa35_output", SCHEMATIC, folder, probed=("D", "X"))
+
+
+def pair(folder, pitch_um, turns=3, probed=()):
+    """Two equal coils side by side in one cell, pins A B and C D, and a schematic naming them XL1 and XL2."""
+    layout = tech.new_layout()
+    canvas = tech.Canvas(layout, layout.create_cell("pair"))
+    draw_coil(canvas, PAIR_COIL, 0, 0, 10, pins=("A", "B"))
+    draw_coil(canvas, PAIR_COIL, round(pitch_um * 1000), 0, 10, pins=("C", "D"))
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / "pair.gds"
+    layout.write(str(gds))
+    schematic = folder / "pair.spice"
+    schematic.write_text(".subckt pair A B C D\n"
+                         f"XL1 A B VSS inductor2 w=6u s=2u d=60u nr_r={turns}\n"
+                         "XL2 C D VSS inductor2 w=6u s=2u d=60u nr_r=3\n"
+                         ".ends\n")
+    return extract_cell(gds, "pair", schematic, folder / "out", probed)
+
+
+def pairs(table):
+    rows = [line.split() for line in table.read_text().splitlines() if not line.startswith("#")]
+    return {(a, b): float(k) for a, b, k in rows}
+
+
+# SCHEMATIC COILS
+def test_committed_schematic_coils():
+    found = {coil.name: coil for coil in schematic_coils(SCHEMATIC.read_text())}
+    assert set(found) == {"XLFEED", "XLSERIES"}
+    assert (found["XLFEED"].la, found["XLFEED"].lb, found["XLFEED"].sub) == ("VDD", "D", "VSS")
+    feed = found["XLFEED"].coil
+    assert (feed.w, feed.s, feed.d, feed.turns) == (near(10, 1e-9), near(2, 1e-9), near(78.44, 1e-9), 5)
+    series = found["XLSERIES"].coil
+    assert (series.w, series.s, series.d, series.turns) == (near(9.5, 1e-9), near(2, 1e-9), near(62.82, 1e-9), 6)
+
+
+@pytest.mark.parametrize("case, message", [("garbled_coil", "unparsed coil line"), ("no_turns", "lacks nr_r"),
+                                           ("bad_unit", "unparsed value")])
+def test_garbled_coil_line_refused(case, message):
+    with pytest.raises(ExtractError, match=message):
+        schematic_coils((CASES / f"{case}.spice").read_text())
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "a strapped coil (tm1_under) is refused by schematic_coils, because the coil check's model reads it about "
+    "20 % off, and measure() cannot tell a strapped coil"))
+def test_strapped_coil_kept():
+    [found] = schematic_coils((CASES / "strapped.spice").read_text())
+    assert found.coil.tm1_under
+
+
+# OXIDE CAPACITANCE COUNTED ONCE
+def capacitance_deck(netlist, instances):
+    """Each coil of the schematic at cox=1 beside its extracted lines, both ends of each driven alike."""
+    lines = ["* coil capacitance to ground, schematic against extracted", f".include {LIB}",
+             f".param rsh_tm1={TT_RSH['rsh_tm1']} rsh_tm2={TT_RSH['rsh_tm2']}"]
+    nodes = []
+    for instance in instances:
+        name, coil = instance.name.lower(), instance.coil
+        lines.append(f"xs_{name} s_{name}_la s_{name}_lb 0 inductor2 w={coil.w:.6g}u s={coil.s:.6g}u "
+                     f"d={coil.d:.6g}u nr_r={coil.turns} cox=1")
+        [model] = [line.split() for line in netlist if line.split()[:1] == [instance.name]]
+        rename = {model[1]: f"e_{name}_la", model[2]: f"e_{name}_lb", model[3]: "0"}
+        lines.append(" ".join(["xe_" + name] + [rename[node] for node in model[1:4]] + model[4:]))
+        for end in ("LA", "LB"):
+            [cap] = [line.split() for line in netlist if line.split()[:1] == [f"C{instance.name}_{end}"]]
+            lines.append(" ".join([f"ce_{name}_{end.lower()}", rename[cap[1]], rename[cap[2]], cap[3]]))
+        nodes += [f"{side}_{name}_{end}" for side in ("s", "e") for end in ("la", "lb")]
+    lines += [f"v{node} {node} 0 dc 0 ac 1" for node in nodes]
+    lines += [".control", "set numdgt=12", "ac lin 1 1e9 1e9"]
+    lines += [f"let c_{node} = imag(-i(v{node})) / (2 * 3.14159265358979 * 1e9)" for node in nodes]
+    lines += ["print " + " ".join(f"c_{node}" for node in nodes), ".endc", ".end", ""]
+    return "\n".join(lines), [f"c_{node}" for node in nodes]
+
+
+def test_oxide_capacitance_counted_once(pa35, tmp_path):
+    netlist = pa35.netlist.read_text().splitlines()
+    instances = schematic_coils(SCHEMATIC.read_text())
+    for instance in instances:
+        [line] = [line for line in netlist if line.split()[:1] == [instance.name]]
+        assert line.endswith(" cox=0")
+        assert sum(line.startswith(f"C{instance.name}_L") for line in netlist) == 2
+
+    deck, names = capacitance_deck(netlist, instances)
+    values = ngspice.run(deck, tmp_path / "cox", expect=names)
+    for instance in instances:
+        half = spiral.oxide_capacitance(instance.coil) / 2
+        for end in ("la", "lb"):
+            schematic = values[f"c_s_{instance.name.lower()}_{end}"]
+            assert schematic == near(half, rel=1e-3)
+            assert values[f"c_e_{instance.name.lower()}_{end}"] == near(schematic, rel=0.05)
+
+
+# COUPLING
+def test_committed_pair_coupling(pa35):
+    layout = db.Layout()
+    layout.read(str(committed_gds()))
+    centres = {}
+    for site in coilcheck.sites(layout, layout.cell("pa35_output")):
+        centre = site.outline.bbox().center()
+        centres[coilcheck.measure(site).turns] = (centre.x / 1000, centre.y / 1000)
+    feed, series = (instance.coil for instance in schematic_coils(SCHEMATIC.read_text()))
+    assert feed.turns != series.turns
+    expected = spiral.coupling(feed, *centres[feed.turns], series, *centres[series.turns])
+    assert abs(expected) >= K_MIN
+    assert pairs(pa35.coupling) == {("XLFEED", "XLSERIES"): pytest.approx(expected, abs=1e-5)}
+
+
+def test_close_pair_coupled_far_pair_not(tmp_path):
+    close = pair(tmp_path / "close", 120)
+    expected = spiral.coupling(PAIR_COIL, 0, 0, PAIR_COIL, 120, 0)
+    assert abs(expected) >= K_MIN
+    assert pairs(close.coupling) == {("XL1", "XL2"): pytest.approx(expected, abs=1e-5)}
+
+    far = pair(tmp_path / "far", 320)
+    assert abs(spiral.coupling(PAIR_COIL, 0, 0, PAIR_COIL, 320, 0)) < K_MIN
+    assert pairs(far.coupling) == {}
+
+
+# FAILURES
+def test_probed_net_without_label_fails(tmp_path):
+    with pytest.raises(ExtractError, match="NOLABEL"):
+        pair(tmp_path, 320, probed=("A", "NOLABEL"))
+
+
+def test_fewer_schematic_coils_than_ind_regions_fails(tmp_path):
+    schematic = tmp_path / "pa35_output.spice"
+    schematic.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines()
+                                   if not line.startswith("XLSERIES")) + "\n")
+    with pytest.raises(ExtractError, match="2 IND regions drawn, 1 coils"):
+        extract_cell(committed_gds(), "pa35_output", schematic, tmp_path / "out")
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(ExtractError, match="not found"):
+        extract_cell(tmp_path / "none.gds", "pa35_output", SCHEMATIC, tmp_path / "out")
+
+
+# DRAWN UNLIKE THE SCHEMATIC
+def test_drawn_unlike_schematic_reported(tmp_path):
+    result = pair(tmp_path, 320, turns=4)
+    agrees = {instance.name: (drawn.turns, ok) for instance, drawn, ok in result.geometry}
+    assert agrees == {"XL1": (3, False), "XL2": (3, True)}
+    netlist = result.netlist.read_text().splitlines()
+    assert "XL1 A B VSS inductor2 w=6u s=2u d=60u nr_r=3 cox=0" in netlist
+    assert math.isclose(float(next(line for line in netlist if line.startswith("CXL1_LA")).split()[3]),
+                        spiral.oxide_capacitance(PAIR_COIL) / 2, rel_tol=1e-5)
