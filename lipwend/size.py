@@ -32,7 +32,7 @@ def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0, coil_f
     """fits maps corner name to a DeviceFit ('tt' among them), mim_scale to the MIM area factor.
 
     wiring_ff is the drawn cell's wiring capacitance from the drain to every other net, coil_ff the
-    oxide capacitance that the feed and series coils put on the drain.
+    oxide capacitance that the coils put on the drain (the feed coil's drain end).
     """
     design = spec.design
     if "tt" not in fits:
