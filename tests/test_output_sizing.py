@@ -119,3 +119,21 @@ def test_pitch_is_the_least_at_the_coupling_rule():
     assert abs(k) <= output.COUPLING_MAX
     (xa, ya), (xb, yb) = output.coil_centres(FEED, SERIES, 2.0, pitch - output.PITCH_STEP)
     assert abs(spiral.coupling(FEED, xa, ya, SERIES, xb, yb)) > output.COUPLING_MAX
+
+
+# DRAWING
+
+def test_drawn_cell_labels_every_port_and_probe():
+    from dataclasses import replace
+
+    import klayout.db as db
+
+    cell = size.output_cell(size.read_sizing(ROOT / "design" / "pa35" / "sizing.toml"))
+    layout = output.draw_output(cell)
+    top = layout.cell(cell.name)
+    texts = set()
+    for index in layout.layer_indexes():
+        texts |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    assert {"G", "VDD", "RFOUT", "VSS", "D", "X"} <= texts
+    with pytest.raises(ValueError, match="overlaps the IND regions"):
+        output.draw_output(replace(cell, pitch_um=(cell.feed.outer + cell.series.outer) / 2))
