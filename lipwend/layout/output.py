@@ -9,8 +9,7 @@ from ..cells import OutputCell
 from .coil import draw_coil, via_rows
 from .mim import draw_mim, plate_pitch
 from .switch import draw_switch
-from .tech import M5_OVER_MIM, MN_SPACE_WIDE, TM1_OVER_TV2, TM1_SPACE, TM1_SPACE_MIM, TM2_SPACE, TV1, TV1_SPACE, Canvas, \
-    cuts, new_layout, nm, snap, stack
+from .tech import M5_OVER_MIM, TM1_OVER_TV2, TM1_SPACE, TM1_SPACE_MIM, TM2_SPACE, Canvas, new_layout, nm, snap, stack
 
 ROUTE = 5000  # TopMetal2 route width, under the 5 um of TM2.bR
 LEAD = 4000  # coil lead stub below the IND edge
