@@ -80,7 +80,7 @@ def test_extracted_switch_knee_within_the_assumed(extracted):
     assert 0 <= result.knee_v <= network["knee_v"]
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the drawn switch turns on with 0.62 V on the drain at tt "
+@pytest.mark.xfail(strict=False, reason="listed miss: the drawn switch turns on with 0.59 V on the drain at tt "
                    "(the ideal switch 0.002 V); doc/classe_stage.rst")
 def test_extracted_switch_turns_on_near_zero_voltage(extracted):
     result, _ = extracted
