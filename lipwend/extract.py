@@ -9,14 +9,15 @@ from pathlib import Path
 from .ngspice import kit_root
 
 KIT = "ihp-sg13g2"
-SCRIPT = """crashbackups stop
+OPEN = """crashbackups stop
 drc off
 gds read {gds}
 load {cell}
 select top cell
 expand
 extract do local
-extract no resistance
+"""
+SCRIPT = OPEN + """extract no resistance
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on

@@ -15,14 +15,7 @@ K_MIN = 0.005
 COIL_MODEL = "inductor2"
 COIL_INDUCTOR = "L1"  # the series inductor inside the model, for K lines
 
-MAGIC_SCRIPT = """crashbackups stop
-drc off
-gds read {gds}
-load {cell}
-select top cell
-expand
-extract do local
-extract do resistance
+MAGIC_SCRIPT = extract.OPEN + """extract do resistance
 extract all
 ext2sim labels on
 ext2sim
