@@ -65,8 +65,7 @@ def switch_netlist(cell: SwitchCell, source: str) -> str:
         f".subckt {cell.name} {' '.join(cell.ports)}",
     ]
     lines += finger_instances("XM", "D", "G", "VSS", "VSS", cell.finger_w_um, cell.fingers, cell.l_um)
-    for index in range(cell.mim_units):
-        lines.append(f"XC{index + 1} D VSS cap_cmim w={_um(cell.mim_unit_um)} l={_um(cell.mim_unit_um)} m=1")
+    lines += mim_lines("XC", "D", "VSS", cell.mim_units, cell.mim_unit_um)
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -7,10 +7,9 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .extraction import COIL_MODEL
+from .extraction import COIL_MODEL, INSTANCE
 
 F0_HZ = 3.5e9
-LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+" + COIL_MODEL + r"\s+(.*)$", re.IGNORECASE)
 CAP = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)$")
 
 # The coil alone (its series branch) and the coil with the capacitor at its driven end, LB to ground.
@@ -46,7 +45,7 @@ def coils(text: str) -> list[dict]:
     lines = [line.strip() for line in text.splitlines()]
     found = []
     for line in lines:
-        match = LINE.match(line)
+        match = INSTANCE.match(line)
         if match:
             found.append({"name": match[1], "la": match[2], "lb": match[3], "parameters": match[5], "caps": []})
     if not found:

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from . import coilcheck, extract, spiral
 from .extract import ExtractError
+from .layout.tech import LAYERS
 
 TT_RSH = {"rsh_tm1": 0.018, "rsh_tm2": 0.011}  # typical corner of the limits file, at 27 C
 K_MIN = 0.005
@@ -31,12 +32,9 @@ puts "EXTRACTED {cell}"
 quit -noprompt
 """
 
-# METAL STACK FOR LABEL TRACING
-STACK = [("Metal1", (8, 0), (8, 25)), ("Via1", (19, 0), None), ("Metal2", (10, 0), (10, 25)),
-         ("Via2", (29, 0), None), ("Metal3", (30, 0), (30, 25)), ("Via3", (49, 0), None),
-         ("Metal4", (50, 0), (50, 25)), ("Via4", (66, 0), None), ("Metal5", (67, 0), (67, 25)),
-         ("TopVia1", (125, 0), None), ("TopMetal1", (126, 0), (126, 25)), ("TopVia2", (133, 0), None),
-         ("TopMetal2", (134, 0), (134, 25))]
+# METAL STACK FOR LABEL TRACING, bottom up, each metal with its text layer
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+         "TopVia2", "TopMetal2"]
 INSTANCE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+" + COIL_MODEL + r"\s+(.*)$", re.IGNORECASE)
 PARAMETER = re.compile(r"(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)")
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
@@ -103,17 +101,15 @@ def label_nets(layout: db.Layout, cell: db.Cell, points: dict) -> dict:
     """Name of the labelled net under each (layer name, db.Point); None where the net has no label."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
-    for name, drawing, text in STACK:
-        layers[name] = l2n.make_layer(layout.layer(*drawing), name)
-        if text is not None:
-            layers[name + ".text"] = l2n.make_text_layer(layout.layer(*text), name + ".text")
-    metals = [name for name, _, text in STACK if text is not None]
-    for name in metals:
+    for name in STACK:
+        layers[name] = l2n.make_layer(layout.layer(*LAYERS[name]), name)
+    for name in STACK[0::2]:
+        layers[name + ".text"] = l2n.make_text_layer(layout.layer(*LAYERS[name + ".text"]), name + ".text")
         l2n.connect(layers[name])
         l2n.connect(layers[name], layers[name + ".text"])
     for below, cut, above in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
-        l2n.connect(layers[below[0]], layers[cut[0]])
-        l2n.connect(layers[cut[0]], layers[above[0]])
+        l2n.connect(layers[below], layers[cut])
+        l2n.connect(layers[cut], layers[above])
     l2n.extract_netlist()
 
     names = {}
@@ -132,7 +128,7 @@ def strip_coils(layout: db.Layout, cell: db.Cell, sites: list) -> None:
             keep.insert(polygon)
         cut = site.outline - keep
         for name in ("TopMetal2", "TopVia2", "TopMetal1"):
-            layer = layout.find_layer(*coilcheck.LAYERS[name])
+            layer = layout.find_layer(*LAYERS[name])
             if layer is None:
                 continue
             shapes = cell.shapes(layer)
@@ -140,7 +136,7 @@ def strip_coils(layout: db.Layout, cell: db.Cell, sites: list) -> None:
             shapes.clear()
             shapes.insert(remaining)
     for name in ("IND", "IND.pin", "IND.text"):
-        layer = layout.find_layer(*coilcheck.LAYERS[name])
+        layer = layout.find_layer(*LAYERS[name])
         if layer is not None:
             cell.shapes(layer).clear()
 
@@ -166,7 +162,7 @@ class Extraction:
     netlist: Path
     coupling: Path
     placed: list
-    geometry: list  # (instance, drawn Coil, schematic Coil, agrees)
+    geometry: list  # (schematic instance, drawn Coil, agrees)
     magic_nets: set
 
 
