@@ -213,3 +213,53 @@ def driver_netlist(cell: DriverCell, source: str) -> str:
     lines += mim_lines("XCTB", "TB", "VSS", *cell.trap_b_c)
     lines += [".ends", ""]
     return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class BiasCell:
+    """Bias of PA35: common-centroid sg13_lv_nmos mirror and the switch gate's cascoded clamp.
+
+    Mirror units are sg13_lv_nmos devices of unit_fingers fingers. The reference units are
+    diode-connected at IBIAS; the clamp units are the mirror's second output, gate at VC through
+    the rppd clamp_r, drain at X. The sg13_hv_nmos cascode runs from G (drain) to X (source) with
+    its gate on VDD. IBIAS reaches the driver's VB through the rppd driver_r.
+    """
+
+    finger_w_um: float
+    l_um: float
+    unit_fingers: int
+    reference_units: int
+    clamp_units: int
+    cascode_finger_w_um: float
+    cascode_fingers: int
+    cascode_l_um: float
+    driver_r: BiasResistor  # IBIAS to VB
+    clamp_r: BiasResistor  # IBIAS to VC
+    rows: int = 2
+
+    name: str = "pa35_bias"
+    ports: tuple = ("IBIAS", "VB", "G", "VDD", "VSS")
+
+    def __post_init__(self):
+        for key in ("finger_w_um", "l_um", "cascode_finger_w_um", "cascode_l_um"):
+            if not getattr(self, key) > 0:
+                raise ValueError(f"{self.name}: {key} must be positive")
+        for key in ("unit_fingers", "cascode_fingers"):
+            value = getattr(self, key)
+            if value < 2 or value % 2:
+                raise ValueError(f"{self.name}: {key} must be even and at least 2, not {value}")
+        for key in ("reference_units", "clamp_units", "rows"):
+            if getattr(self, key) < 1:
+                raise ValueError(f"{self.name}: {key} must be at least 1")
+
+    @property
+    def reference_w_um(self):
+        return self.reference_units * self.unit_fingers * self.finger_w_um
+
+    @property
+    def clamp_w_um(self):
+        return self.clamp_units * self.unit_fingers * self.finger_w_um
+
+    @property
+    def cascode_w_um(self):
+        return self.cascode_fingers * self.cascode_finger_w_um
