@@ -38,14 +38,16 @@ def test_bench_values_follow_the_sizing():
         "spice"]["include"]
 
 
-# the S11 bench sweeps the sizing's band instead, and signoff refuses a freq that a deck never reads
+# the S11 bench sweeps the sizing's band instead, the bias bench is an operating point, and signoff refuses a
+# freq that a deck never reads
 BAND_BENCHES = ("driver_sp",)
+OP_BENCHES = ("bias",)
 
 
 def test_every_project_row_runs_at_the_sizing_f0():
     sizing = size.read_sizing(ROOT / "design" / "pa35" / "sizing.toml")
     for name, row in rows().items():
-        if row["figure"].split(".")[0] in BAND_BENCHES:
+        if row["figure"].split(".")[0] in BAND_BENCHES + OP_BENCHES:
             assert "freq" not in row.get("at", {}), name
             continue
         assert row.get("at", {}).get("freq") == sizing["network"]["f0_hz"], name
