@@ -50,6 +50,15 @@ def command_draw(args):
             raise ValueError(f"{driver_toml} has no value {error}") from None
         print(driver_layout.write(driver_cell, Path(args.out)))
 
+    bias_toml = Path(args.sizing).with_name("bias.toml")
+    if bias_toml.is_file():
+        from .layout import bias
+        try:
+            bias_cell = bias.bias_cell(size.read_sizing(bias_toml).get("bias"))
+        except bias.BiasLayoutError as error:
+            raise ValueError(f"{bias_toml}: {error}") from None
+        print(bias.write(bias_cell, Path(args.out)))
+
 
 def command_compare(args):
     from . import switchcompare
@@ -190,7 +199,7 @@ def main(argv=None):
     size.add_argument("--point", help="the optimiser's optimized.toml, whose point replaces the power-based sizing")
     size.set_defaults(run=command_size)
 
-    draw = commands.add_parser("draw", help="draw the switch, output and driver cells from a sizing file")
+    draw = commands.add_parser("draw", help="draw the switch, output, driver and bias cells from a sizing file")
     draw.add_argument("sizing", nargs="?", default="design/pa35/sizing.toml")
     draw.add_argument("--out", required=True, help="folder of the GDS files")
     draw.set_defaults(run=command_draw)

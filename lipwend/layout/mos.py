@@ -60,9 +60,10 @@ def fingers_of(fingers: int, finger_w: int, sd: int = SD):
     return result
 
 
-def _ring(canvas: Canvas, inner: db.Box):
-    """Substrate ring around `inner`, its bottom side the source bus on Metal1 and Metal2."""
-    outer = db.Box(inner.left - RING, inner.bottom - BUS, inner.right + RING, inner.top + RING)
+def substrate_ring(canvas: Canvas, inner: db.Box, width: int = RING, source: bool = True):
+    """Substrate ring around `inner`; with source, its bottom side is the source bus on Metal1 and Metal2."""
+    bottom = BUS if source else width
+    outer = db.Box(inner.left - width, inner.bottom - bottom, inner.right + width, inner.top + width)
     sides = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
              db.Box(outer.left, inner.top, outer.right, outer.top),
              db.Box(outer.left, inner.bottom, inner.left, inner.top),
@@ -74,19 +75,22 @@ def _ring(canvas: Canvas, inner: db.Box):
         cuts(canvas, "Cont", side.left + CONT_IN_ACT, side.bottom + CONT_IN_ACT, side.right - CONT_IN_ACT,
              side.top - CONT_IN_ACT, CONT, CONT_SPACE, array_space=CONT_SPACE_ARRAY, array_min=4)
     for side in sides[2:]:
-        cuts(canvas, "Cont", side.left, side.bottom + CONT_SPACE, side.right, side.top - CONT_SPACE,
-             CONT, CONT_SPACE)
+        cuts(canvas, "Cont", side.left + CONT_IN_ACT, side.bottom + CONT_SPACE, side.right - CONT_IN_ACT,
+             side.top - CONT_SPACE, CONT, CONT_SPACE, array_space=CONT_SPACE_ARRAY, array_min=4)
     psd = db.Region(outer.enlarged(PSD_OVER_PACT, PSD_OVER_PACT))
     psd -= db.Region(inner.enlarged(-PSD_OVER_PACT, -PSD_OVER_PACT))
     canvas.cell.shapes(canvas.index["pSD"]).insert(psd)
-    source = sides[0]
-    stack(canvas, source, 1, 2)
-    return outer, source
+    if source:
+        stack(canvas, sides[0], 1, 2)
+    return outer, sides[0]
 
 
-def draw_mos(canvas: Canvas, fingers: int, finger_w: int, gate_l: int, thick=True) -> MosPorts:
+def draw_mos(canvas: Canvas, fingers: int, finger_w: int, gate_l: int, thick=True, tied=True) -> MosPorts:
+    """With tied False the sources join a bus of their own inside the ring (thick path only)."""
     if fingers < 2 or fingers % 2:
         raise ValueError(f"fingers must be even and at least 2, not {fingers}")
+    if not (thick or tied):
+        raise ValueError("a source off the substrate ring is drawn on the thick-oxide path only")
     if thick and gate_l < GATE_L_HV:
         raise ValueError(f"thick-oxide gate length {gate_l} nm is under the {GATE_L_HV} nm of Gat.a3")
     if not thick:
@@ -143,9 +147,15 @@ def draw_mos(canvas: Canvas, fingers: int, finger_w: int, gate_l: int, thick=Tru
     inner_x = min(-tgo_x - TGO_SPACE_ACT, -PSD_SPACE_NACT - PSD_OVER_PACT, side_left - MN_SPACE_WIDE)
     inner_bottom = min(island_bottom - M1_SPACE_WIDE, -tgo_y - TGO_SPACE_ACT, buses[0].bottom - MN_SPACE_WIDE)
     inner = db.Box(inner_x, inner_bottom, width - inner_x, drain_high + DRAIN_CLEAR)
-    outer, source = _ring(canvas, inner)
+    if tied:
+        outer, source = substrate_ring(canvas, inner)
+    else:
+        source = db.Box(centres[0] - STRIP // 2, inner_bottom - BUS, centres[-1] + STRIP // 2, inner_bottom)
+        stack(canvas, source, 1, 2)
+        inner = db.Box(inner.left, source.bottom - DRAIN_CLEAR, inner.right, inner.top)
+        outer, _ = substrate_ring(canvas, inner, source=False)
 
-    # DIFFUSION STRIPS: DRAINS UP TO THEIR BUS, SOURCES DOWN TO THE RING
+    # DIFFUSION STRIPS: DRAINS UP TO THEIR BUS, SOURCES DOWN TO THEIR BUS
     contact_y = row(CONT, CONT_SPACE, CONT_IN_ACT, finger_w - CONT_IN_ACT)
     strip_low = contact_y[0] - M1_END
     strip_high = contact_y[-1] + CONT + M1_END
@@ -155,7 +165,7 @@ def draw_mos(canvas: Canvas, fingers: int, finger_w: int, gate_l: int, thick=Tru
         if index % 2:
             canvas.box("Metal1", centre - STRIP // 2, strip_low, centre + STRIP // 2, drain_high)
         else:
-            canvas.box("Metal1", centre - STRIP // 2, inner.bottom, centre + STRIP // 2, strip_high)
+            canvas.box("Metal1", centre - STRIP // 2, inner_bottom, centre + STRIP // 2, strip_high)
     drain = db.Box(centres[1] - STRIP // 2, drain_low, centres[-2] + STRIP // 2, drain_high)
     if drain.width() < BUS:
         drain = drain.enlarged((BUS - drain.width()) // 2, 0)
@@ -222,7 +232,7 @@ def _draw_thin(canvas: Canvas, fingers: int, finger_w: int, gate_l: int) -> MosP
     inner_x = min(-PSD_SPACE_NACT - PSD_OVER_PACT, column_left - M1_SPACE_WIDE)
     inner_bottom = min(bars[0].bottom - M1_SPACE_WIDE, -PSD_SPACE_LVGATE - PSD_OVER_PACT)
     inner = db.Box(inner_x, inner_bottom, width - inner_x, drain_high + DRAIN_CLEAR)
-    outer, source = _ring(canvas, inner)
+    outer, source = substrate_ring(canvas, inner)
 
     # DIFFUSION STRIPS: METAL1 OVER THE ACTIVE, METAL2 TO THE DRAIN BUS OR DOWN TO THE RING
     contact_y = row(CONT, CONT_SPACE, CONT_IN_ACT, finger_w - CONT_IN_ACT)
