@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .mos import SD, STRAP, STRIP_THIN, substrate_ring
-from .tech import (CONT, CONT_IN_ACT, CONT_IN_POLY, CONT_SPACE, GATE_L_LV, M1_END, MN_END, POLY_ENDCAP, VIA,
-                   VIA_SPACE, VIA_SPACE_ARRAY, Canvas, cuts, row)
+from .tech import (CONT, CONT_IN_ACT, CONT_IN_POLY, CONT_SPACE, GATE_L_LV, M1_END, M1_SPACE_WIDE, MN_END,
+                   POLY_ENDCAP, VIA, VIA_SPACE, VIA_SPACE_ARRAY, Canvas, cuts, row, snap)
 
 DUMMY = "D"
 
@@ -178,12 +178,15 @@ def draw_mirror(canvas: Canvas, pattern, nets: dict, finger_w: int, gate_l: int,
         contact_y = row(CONT, CONT_SPACE, CONT_IN_ACT, finger_w - CONT_IN_ACT)
     except ValueError:
         raise MirrorError(f"finger width {finger_w} nm holds no contact") from None
-    strip = (contact_y[0] - M1_END, contact_y[-1] + CONT + M1_END)
-    bar_height = min(BAR, strip[1] - strip[0])
-    bar_low = (strip[0] + strip[1] - bar_height) // 2
-    bar = (bar_low - bar_low % 5, bar_low - bar_low % 5 + bar_height)
-    if bar[1] - bar[0] < VIA + 2 * MN_END:
+    # a single contact leaves the strip too short for a via, so it is lengthened about the contacts
+    reach = max(contact_y[-1] + CONT - contact_y[0] + 2 * M1_END, VIA + 2 * MN_END)
+    strip_low = snap((contact_y[0] + contact_y[-1] + CONT - reach) / 2)
+    strip = (strip_low, strip_low + reach)
+    if strip[0] - pad[1] < M1_SPACE_WIDE:
         raise MirrorError(f"finger width {finger_w} nm holds no Via1 on its source strips")
+    bar_height = min(BAR, reach)
+    bar_low = snap((strip[0] + strip[1] - bar_height) / 2)
+    bar = (bar_low, bar_low + bar_height)
 
     gate_rails, top = {}, pad[0] - RAIL_SPACE
     for net in gate_nets:

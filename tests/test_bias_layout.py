@@ -1,0 +1,249 @@
+import importlib.util
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from lipwend import cells, cli
+from lipwend.layout import bias, tech
+from lipwend.layout.mirror import DUMMY
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "bias" / "representative.py"
+PINS = {"IBIAS": "TopMetal1", "VB": "TopMetal1", "G": "TopMetal2", "VDD": "TopMetal2", "VSS": "Metal5"}
+PROBES = {"X": "Metal2", "VC": "Metal1"}
+STACK = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+
+
+def load_case():
+    spec = importlib.util.spec_from_file_location("representative", CASE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return load_case().representative()
+
+
+@pytest.fixture(scope="module")
+def drawn(cell):
+    layout, report = bias.build(cell)
+    return layout, layout.cell(cell.name), report
+
+
+def region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+
+
+def texts(layout, top):
+    found = {}
+    for name, pair in tech.LAYERS.items():
+        if name.endswith(".text"):
+            for shape in top.shapes(layout.layer(*pair)).each():
+                if shape.is_text():
+                    found.setdefault(shape.text.string, []).append((name[:-5], shape.text))
+    return found
+
+
+def probe(layout, top, points):
+    """Labelled net under each (layer, point), poly and contacts included; the active and the resistor bodies
+    are left out, so that every diffusion strip and every rppd head stays a net of its own."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in STACK[1:]}
+    layers["GatPoly"] = (l2n.make_layer(layout.layer(*tech.LAYERS["GatPoly"]))
+                         - l2n.make_layer(layout.layer(*tech.LAYERS["SalBlock"])))
+    l2n.register(layers["GatPoly"], "GatPoly")
+    for name in STACK[0::2]:
+        l2n.connect(layers[name])
+        if f"{name}.text" in tech.LAYERS:
+            text = l2n.make_text_layer(layout.layer(*tech.LAYERS[f"{name}.text"]), f"{name}.text")
+            l2n.connect(layers[name], text)
+    for below, cut, above in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
+        l2n.connect(layers[below], layers[cut])
+        l2n.connect(layers[cut], layers[above])
+    l2n.extract_netlist()
+    names = {}
+    for key, (layer, point) in points.items():
+        net = l2n.probe_net(layers[layer], point)
+        names[key] = net.name if net is not None else None
+    return names
+
+
+# PORTS AND LABELS
+def test_every_port_has_a_pin_on_its_metal_and_every_probe_a_label(drawn):
+    layout, top, _ = drawn
+    labels = texts(layout, top)
+    for name, metal in PINS.items():
+        assert [layer for layer, _ in labels[name]] == [metal]
+        pins = region(layout, top, f"{metal}.pin")
+        text = labels[name][0][1]
+        assert pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() == 1
+    for name, metal in PROBES.items():
+        assert [layer for layer, _ in labels[name]] == [metal]
+    assert set(labels) == set(PINS) | set(PROBES)
+
+
+def test_labels_name_the_nets_they_sit_on(drawn):
+    layout, top, _ = drawn
+    points = {name: (layer, db.Point(text.x, text.y)) for name, ((layer, text),) in texts(layout, top).items()}
+    assert probe(layout, top, points) == {name: name for name in points}
+
+
+def test_units_on_their_nets(drawn):
+    """Gate poly and drain strip of every unit: R on IBIAS, C gate on VC and drain on X, dummies on VSS."""
+    layout, top, report = drawn
+    wanted = {"R": ("IBIAS", "IBIAS"), "C": ("VC", "X"), DUMMY: ("VSS", "VSS")}
+    points = {}
+    for label, units in report.units.items():
+        for index, unit in enumerate(units):
+            middle = unit.center()
+            gate = next(box for box in report.gates[label] if unit.contains(box.center()))
+            points[label, index, "gate"] = ("GatPoly", gate.center())
+            points[label, index, "drain"] = ("Metal1", db.Point(middle.x, unit.top - 100))
+    names = probe(layout, top, points)
+    for (label, _, terminal), net in names.items():
+        assert net == wanted[label][terminal == "drain"], (label, terminal)
+
+
+def test_a_dummy_at_each_end_of_each_row(drawn, cell):
+    _, _, report = drawn
+    assert len(report.pattern) == cell.rows
+    assert all(units[0] == units[-1] == DUMMY for units in report.pattern)
+    ends = sorted(report.units[DUMMY], key=lambda box: (box.bottom, box.left))
+    rows = sorted(report.units["R"] + report.units["C"], key=lambda box: (box.bottom, box.left))
+    for index in range(cell.rows):
+        row = [box for box in rows if box.bottom == ends[2 * index].bottom]
+        assert ends[2 * index].right <= min(box.left for box in row)
+        assert ends[2 * index + 1].left >= max(box.right for box in row)
+
+
+def test_common_centroid(drawn):
+    _, _, report = drawn
+    assert report.offsets == {"R": (0, 0), "C": (0, 0)}
+    for label in ("R", "C"):
+        centres = [box.center() for box in report.units[label]]
+        everything = report.units["R"] + report.units["C"] + report.units[DUMMY]
+        middle = (min(box.left for box in everything) + max(box.right for box in everything)) / 2
+        height = (min(box.bottom for box in everything) + max(box.top for box in everything)) / 2
+        assert sum(point.x for point in centres) / len(centres) == pytest.approx(middle, abs=1)
+        assert sum(point.y for point in centres) / len(centres) == pytest.approx(height, abs=1)
+
+
+def test_guard_ring_closed_round_the_array(drawn):
+    layout, top, report = drawn
+    for name in ("Activ", "Metal1"):
+        ring = [polygon for polygon in region(layout, top, name).each()
+                if polygon.holes() == 1 and polygon.bbox() == report.ring]
+        assert len(ring) == 1
+        hole = db.Region(db.Polygon(list(ring[0].each_point_hole(0))))
+        for units in report.units.values():
+            assert (db.Region(units) - hole).is_empty()
+
+
+def test_drawn_gate_width_is_the_schematics(drawn, cell):
+    layout, top, report = drawn
+    gates = region(layout, top, "GatPoly") & region(layout, top, "Activ")
+    netlist = cells.bias_netlist(cell, "test")
+    for label, prefix in (("R", "XR"), ("C", "XC")):
+        drawn_um = sum(polygon.bbox().height() for polygon in (gates & db.Region(report.units[label])).each()) / 1000
+        schematic_um = sum(float(width) for width in re.findall(rf"^{prefix}\d+_\d+ .* w=([0-9.]+)u", netlist,
+                                                                re.MULTILINE))
+        assert drawn_um == pytest.approx(schematic_um)
+    assert schematic_um == pytest.approx(cell.clamp_w_um)
+
+
+def test_area_reported(drawn):
+    _, top, report = drawn
+    assert report.box == top.bbox()
+    assert report.area_um2 == pytest.approx(top.bbox().width() * top.bbox().height() / 1e6)
+
+
+# REFUSALS
+@pytest.mark.parametrize("changes, message", [
+    ({"clamp_r": cells.BiasResistor(1.0, 0.495)}, r"XRC: rppd length 495 nm is under the 500 nm of Rppd.e"),
+    ({"driver_r": cells.BiasResistor(0.45, 20.0)}, r"XRB: rppd width 450 nm is under the 500 nm of Rppd.a"),
+    ({"cascode_l_um": 0.4}, r"XK: sg13_hv_nmos 8 x 5.0 um at 0.4 um: .*Gat.a3"),
+    ({"l_um": 0.12}, r"mirror: gate length 120 nm is under the 130 nm of Gat.a1"),
+    ({"finger_w_um": 0.32}, r"mirror: finger width 320 nm holds no Via1"),
+    ({"finger_w_um": 2.0025}, r"mirror: 2.0025 um is not on the 5 nm grid"),
+])
+def test_undrawable_cell_refused_with_its_part(cell, changes, message):
+    with pytest.raises(bias.BiasLayoutError, match=message):
+        bias.build(replace(cell, **changes))
+
+
+def test_least_resistor_drawn(cell):
+    bias.build(replace(cell, clamp_r=cells.BiasResistor(1.0, 0.5), driver_r=cells.BiasResistor(0.5, 20.0)))
+
+
+def test_zero_units_refused(cell):
+    with pytest.raises(ValueError, match="reference_units must be at least 1"):
+        replace(cell, reference_units=0)
+
+
+# LOADER
+def table(cell):
+    return {"finger_w_um": cell.finger_w_um, "l_um": cell.l_um, "unit_fingers": cell.unit_fingers,
+            "reference_units": cell.reference_units, "clamp_units": cell.clamp_units, "rows": cell.rows,
+            "cascode_finger_w_um": cell.cascode_finger_w_um, "cascode_fingers": cell.cascode_fingers,
+            "cascode_l_um": cell.cascode_l_um, "driver_r_w_um": cell.driver_r.w_um,
+            "driver_r_l_um": cell.driver_r.l_um, "clamp_r_w_um": cell.clamp_r.w_um, "clamp_r_l_um": cell.clamp_r.l_um}
+
+
+def test_loader_gives_the_cell_back(cell):
+    assert bias.bias_cell(table(cell)) == cell
+    assert bias.bias_cell(table(cell) | {"finger_w_um": 2, "ibias_ua": 50.0}) == cell
+
+
+@pytest.mark.parametrize("key", bias.FLOATS + bias.INTEGERS)
+def test_loader_refuses_a_missing_field(cell, key):
+    values = table(cell)
+    del values[key]
+    with pytest.raises(bias.BiasLayoutError, match=rf"\[bias\] {key} is missing"):
+        bias.bias_cell(values)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("rows", 2.0, "rows must be a whole number, not 2.0"),
+    ("clamp_units", True, "clamp_units must be a whole number, not True"),
+    ("l_um", "0.13", "l_um must be a number, not '0.13'"),
+    ("clamp_r_l_um", float("nan"), "clamp_r_l_um must be a number, not nan"),
+    ("cascode_fingers", 7, "cascode_fingers must be even and at least 2, not 7"),
+    ("reference_units", 0, "reference_units must be at least 1"),
+    ("driver_r_l_um", 0.0, "rppd l_um must be positive"),
+])
+def test_loader_refuses_a_garbled_field(cell, key, value, message):
+    with pytest.raises(bias.BiasLayoutError, match=re.escape(message)):
+        bias.bias_cell(table(cell) | {key: value})
+
+
+def test_loader_refuses_a_missing_table():
+    with pytest.raises(bias.BiasLayoutError, match="not a table"):
+        bias.bias_cell(None)
+
+
+# LIPWEND DRAW
+def bias_toml(values):
+    return "[bias]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"') for key, value in values.items())
+
+
+def test_draw_picks_up_bias_toml_beside_the_sizing(tmp_path, cell, capsys):
+    (tmp_path / "sizing.toml").write_text((ROOT / "design" / "pa35" / "sizing.toml").read_text())
+    assert cli.main(["draw", str(tmp_path / "sizing.toml"), "--out", str(tmp_path / "gds")]) == 0
+    assert not (tmp_path / "gds" / "pa35_bias.gds").exists()
+
+    (tmp_path / "bias.toml").write_text(bias_toml(table(cell)))
+    assert cli.main(["draw", str(tmp_path / "sizing.toml"), "--out", str(tmp_path / "gds")]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "pa35_bias.gds"))
+    assert layout.top_cell().name == "pa35_bias"
+
+    (tmp_path / "bias.toml").write_text(bias_toml(table(cell) | {"rows": "2"}))
+    capsys.readouterr()
+    assert cli.main(["draw", str(tmp_path / "sizing.toml"), "--out", str(tmp_path / "gds")]) == 2
+    assert "bias.toml: [bias] rows must be a whole number, not '2'" in capsys.readouterr().err
