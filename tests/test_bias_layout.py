@@ -169,7 +169,7 @@ def test_area_reported(drawn):
     ({"driver_r": cells.BiasResistor(0.45, 20.0)}, r"XRB: rppd width 450 nm is under the 500 nm of Rppd.a"),
     ({"cascode_l_um": 0.4}, r"XK: sg13_hv_nmos 8 x 5.0 um at 0.4 um: .*Gat.a3"),
     ({"l_um": 0.12}, r"mirror: gate length 120 nm is under the 130 nm of Gat.a1"),
-    ({"finger_w_um": 0.32}, r"mirror: finger width 320 nm holds no Via1"),
+    ({"finger_w_um": 0.32}, r"mirror: finger width 320 nm leaves its source strips too short"),
     ({"finger_w_um": 2.0025}, r"mirror: 2.0025 um is not on the 5 nm grid"),
 ])
 def test_undrawable_cell_refused_with_its_part(cell, changes, message):

@@ -133,7 +133,7 @@ def test_spines_on_their_sides():
     ({"unit_fingers": 0}, "unit_fingers: 0"),
     ({"gate_l": 125}, "125 nm is under the 130 nm of Gat.a1"),
     ({"finger_w": 250}, "finger width 250 nm holds no contact"),
-    ({"finger_w": 320}, "finger width 320 nm holds no Via1"),  # 330 nm is the least, below
+    ({"finger_w": 465}, "finger width 465 nm leaves its source strips too short"),  # 470 nm is the least, below
     ({"nets": {"A": ("GA", "DA")}}, "B: no gate and drain nets"),
 ])
 def test_undrawable_mirror_refused(changes, message):
@@ -142,4 +142,7 @@ def test_undrawable_mirror_refused(changes, message):
 
 
 def test_least_finger_width_drawn():
-    drawn(centroid_rows({"A": 2, "B": 2}, 1), finger_w=330, nets={"A": ("GA", "DA"), "B": ("GB", "DB")})
+    layout, cell, _ = drawn(centroid_rows({"A": 2, "B": 2}, 1), finger_w=470)
+    strips = region(layout, cell, "Metal1").interacting(region(layout, cell, "Via1")).not_interacting(
+        region(layout, cell, "Cont").interacting(region(layout, cell, "GatPoly")))
+    assert min(polygon.area() for polygon in strips.each()) >= tech.M1_AREA

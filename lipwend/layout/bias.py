@@ -11,7 +11,7 @@ from .mirror import centroid_offset, centroid_rows, draw_mirror
 from .mos import RING, draw_mos
 from .output import tv2_array
 from .rppd import draw_rppd
-from .tech import MN_END, VIA, VIA_SPACE, VIA_SPACE_ARRAY, Canvas, cuts, new_layout, nm, stack
+from .tech import MN_END, TM2_SPACE, VIA, VIA_SPACE, VIA_SPACE_ARRAY, Canvas, cuts, new_layout, nm, stack
 
 NETS = {"R": ("IBIAS", "IBIAS"), "C": ("VC", "X")}  # label: (gate, drain)
 X_WIDTH = 1500  # X rails and spine; the clamp current of the switch gate runs here
@@ -146,8 +146,8 @@ def build(cell: BiasCell):
 
     # VDD: THE GATE STUB OUT TO A LANDING RIGHT OF THE RING
     middle = gate.center().y
-    vdd = db.Box(cascode_ring.right + GAP, middle - LANDING // 2, cascode_ring.right + GAP + LANDING,
-                 middle + LANDING // 2)
+    vdd_left = max(cascode_ring.right + GAP, drain.right + TM2_SPACE)
+    vdd = db.Box(vdd_left, middle - LANDING // 2, vdd_left + LANDING, middle + LANDING // 2)
     canvas.box("Metal2", gate.left, gate.bottom, vdd.left + LINK, gate.top)
     _stack_to_top(canvas, vdd, 2)
     canvas.pin("TopMetal2", "VDD", vdd)

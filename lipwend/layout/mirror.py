@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .mos import SD, STRAP, STRIP_THIN, substrate_ring
-from .tech import (CONT, CONT_IN_ACT, CONT_IN_POLY, CONT_SPACE, GATE_L_LV, M1_END, M1_SPACE_WIDE, MN_END,
+from .tech import (CONT, CONT_IN_ACT, CONT_IN_POLY, CONT_SPACE, GATE_L_LV, GRID, M1_AREA, M1_END, M1_SPACE_WIDE, MN_END,
                    POLY_ENDCAP, VIA, VIA_SPACE, VIA_SPACE_ARRAY, Canvas, cuts, row, snap)
 
 DUMMY = "D"
@@ -178,12 +178,13 @@ def draw_mirror(canvas: Canvas, pattern, nets: dict, finger_w: int, gate_l: int,
         contact_y = row(CONT, CONT_SPACE, CONT_IN_ACT, finger_w - CONT_IN_ACT)
     except ValueError:
         raise MirrorError(f"finger width {finger_w} nm holds no contact") from None
-    # a single contact leaves the strip too short for a via, so it is lengthened about the contacts
-    reach = max(contact_y[-1] + CONT - contact_y[0] + 2 * M1_END, VIA + 2 * MN_END)
+    # on narrow fingers the strip is lengthened about its contacts to hold a via and to meet M1.d
+    reach = max(contact_y[-1] + CONT - contact_y[0] + 2 * M1_END, VIA + 2 * MN_END,
+                GRID * math.ceil(M1_AREA / STRIP_THIN / GRID))
     strip_low = snap((contact_y[0] + contact_y[-1] + CONT - reach) / 2)
     strip = (strip_low, strip_low + reach)
     if strip[0] - pad[1] < M1_SPACE_WIDE:
-        raise MirrorError(f"finger width {finger_w} nm holds no Via1 on its source strips")
+        raise MirrorError(f"finger width {finger_w} nm leaves its source strips too short for Via1 and M1.d")
     bar_height = min(BAR, reach)
     bar_low = snap((strip[0] + strip[1] - bar_height) / 2)
     bar = (bar_low, bar_low + bar_height)

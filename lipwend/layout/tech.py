@@ -86,6 +86,7 @@ M1_WIDTH = 160  # M1.a
 M1_SPACE = 180  # M1.b
 M1_SPACE_WIDE = 220  # M1.e
 M1_END = 50  # M1.c1
+M1_AREA = 90000  # M1.d, nm2
 MN_WIDTH = 200  # Mn.a
 MN_SPACE = 210  # Mn.b
 MN_SPACE_WIDE = 240  # Mn.e
