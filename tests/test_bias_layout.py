@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from lipwend import cells, cli
-from lipwend.layout import bias, tech
+from lipwend.layout import bias, mos, tech
 from lipwend.layout.mirror import DUMMY
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -247,3 +247,21 @@ def test_draw_picks_up_bias_toml_beside_the_sizing(tmp_path, cell, capsys):
     capsys.readouterr()
     assert cli.main(["draw", str(tmp_path / "sizing.toml"), "--out", str(tmp_path / "gds")]) == 2
     assert "bias.toml: [bias] rows must be a whole number, not '2'" in capsys.readouterr().err
+
+
+# CASCODE OFF THE RING
+def test_cascode_source_bus_clear_of_its_ring():
+    layout = tech.new_layout()
+    canvas = tech.Canvas(layout, layout.create_cell("cascode"))
+    ports = mos.draw_mos(canvas, 8, 5000, 450, thick=True, tied=False)
+    metal1 = region(layout, canvas.cell, "Metal1")
+    ring = [polygon for polygon in metal1.each() if polygon.bbox() == ports.ring]
+    assert len(ring) == 1 and ring[0].holes() == 1
+    assert db.Region(ring[0]).interacting(db.Region(ports.source)).is_empty()
+    assert ports.ring.bottom + ports.ring_width < ports.source.bottom
+
+
+def test_untied_source_refused_on_the_thin_path():
+    layout = tech.new_layout()
+    with pytest.raises(ValueError, match="thick-oxide path only"):
+        mos.draw_mos(tech.Canvas(layout, layout.create_cell("thin")), 8, 2000, 130, thick=False, tied=False)
