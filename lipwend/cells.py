@@ -222,7 +222,8 @@ class BiasCell:
     Mirror units are sg13_lv_nmos devices of unit_fingers fingers. The reference units are
     diode-connected at IBIAS; the clamp units are the mirror's second output, gate at VC through
     the rppd clamp_r, drain at X. The sg13_hv_nmos cascode runs from G (drain) to X (source) with
-    its gate on VDD. IBIAS reaches the driver's VB through the rppd driver_r.
+    its gate on VDD. IBIAS reaches the driver's VB through the rppd driver_r. MIM plates on VC hold
+    the clamp's gate against the kick from X.
     """
 
     finger_w_um: float
@@ -236,6 +237,7 @@ class BiasCell:
     driver_r: BiasResistor  # IBIAS to VB
     clamp_r: BiasResistor  # IBIAS to VC
     rows: int = 2
+    clamp_c: tuple = (0, 0.0)  # (plates, side um), VC to VSS
 
     name: str = "pa35_bias"
     ports: tuple = ("IBIAS", "VB", "G", "VDD", "VSS")
@@ -251,6 +253,9 @@ class BiasCell:
         for key in ("reference_units", "clamp_units", "rows"):
             if getattr(self, key) < 1:
                 raise ValueError(f"{self.name}: {key} must be at least 1")
+        plates, side = self.clamp_c
+        if plates < 0 or (plates and not side > 0):
+            raise ValueError(f"{self.name}: clamp_c must be (plates, side um) with a positive side")
 
     @property
     def reference_w_um(self):
@@ -285,5 +290,7 @@ def bias_netlist(cell: BiasCell, source: str) -> str:
     # cascode
     lines += finger_instances("XK", "G", "VDD", "X", "VSS", cell.cascode_finger_w_um, cell.cascode_fingers,
                               cell.cascode_l_um)
+    if cell.clamp_c[0]:
+        lines += mim_lines("XCC", "VC", "VSS", *cell.clamp_c)
     lines += [".ends", ""]
     return "\n".join(lines)
