@@ -27,6 +27,7 @@ deps:
 size: deps
 	$(PYTHON) -m lipwend size $(SPEC) --out $(DESIGN) --build build/size $(if $(POINT),--point $(POINT))
 	$(PYTHON) -m lipwend driver $(DESIGN)/sizing.toml --spec $(SPEC) --out $(DESIGN) --root build/driver
+	$(PYTHON) -m lipwend bias $(DESIGN)/driver.toml --spec $(SPEC) --out $(DESIGN) --root build/bias
 
 # outside make pa35: a few minutes at the default budget; its result is committed and read by size
 optimize: deps

@@ -186,6 +186,18 @@ def command_driver(args):
     print(f"written {Path(args.out) / 'driver.toml'}, {sized.cell.name}.spice and driver_load.spice")
 
 
+def command_bias(args):
+    from . import bias
+    spec = spec_reader.load(args.spec)
+    cell, values = bias.run(spec, Path(args.driver), Path(args.limits), Path(args.out), Path(args.root), args.workers)
+    print(f"reference {values['reference_w_um']:g} um at {values['density_ua_um']:.4g} uA/um, IBIAS "
+          f"{values['ibias_ua']:.3f} uA; IBIAS at {values['binding_corner']} "
+          f"{values['pin_' + values['binding_corner'] + '_v']:.3f} V against {spec.bias.pin_max_v:g} V")
+    print(f"driver ratio 1:{values['mirror_ratio']:.4g}, clamp {values['clamp_w_um']:g} um (1:{values['clamp_ratio']:.4g}) "
+          f"under a {cell.cascode_w_um:g} um cascode, {values['clamp_c_ff'] / 1e3:.2f} pF on its gate")
+    print(f"written {Path(args.out) / 'bias.toml'}, {cell.name}.spice and bias_load.spice")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lipwend")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -259,6 +271,15 @@ def main(argv=None):
     drive.add_argument("--root", required=True, help="folder of the runs")
     drive.add_argument("--workers", type=int, default=min(5, os.cpu_count() or 1))
     drive.set_defaults(run=command_driver)
+
+    bias = commands.add_parser("bias", help="size the mirror and the switch gate's clamp after the driver")
+    bias.add_argument("driver", nargs="?", default="design/pa35/driver.toml")
+    bias.add_argument("--spec", default="specs/pa35.toml")
+    bias.add_argument("--limits", default="signoff/pa35.limits.toml")
+    bias.add_argument("--out", required=True, help="folder of bias.toml and the bias cell's schematics")
+    bias.add_argument("--root", required=True, help="folder of the runs")
+    bias.add_argument("--workers", type=int, default=min(5, os.cpu_count() or 1))
+    bias.set_defaults(run=command_bias)
 
     search = commands.add_parser("optimize", help="the output stage of least box that meets its rows at every corner")
     search.add_argument("spec", nargs="?", default="specs/pa35.toml")

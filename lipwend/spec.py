@@ -47,6 +47,25 @@ class DriverDesign:
 
 
 @dataclass(frozen=True)
+class BiasDesign:
+    """Design choices of the mirror and the switch gate's clamp, from the specification's [bias] table."""
+
+    pin_max_v: float = 0.5  # IBIAS at the slowest, coldest corner
+    pin_margin_v: float = 0.02
+    unit_fingers: int = 2
+    reference_units: int = 6
+    clamp_units: int = 50
+    rows: int = 2
+    cascode_fingers: int = 48
+    cascode_finger_w_um: float = 5.0
+    cascode_l_um: float = 0.45
+    rppd_w_um: float = 1.0
+    driver_r_l_um: float = 20.0
+    clamp_r_l_um: float = 20.0
+    clamp_c_pf: float = 2.0
+
+
+@dataclass(frozen=True)
 class Spec:
     name: str
     kit: str
@@ -62,6 +81,7 @@ class Spec:
     design: Design
     path: str
     driver: DriverDesign = DriverDesign()
+    bias: BiasDesign = BiasDesign()
 
     @property
     def vdd_min_v(self):
@@ -109,6 +129,24 @@ DRIVER = {
 }
 
 
+BIAS = {
+    "pin_max_v": (0, 1.65),
+    "pin_margin_v": (None, 0.5),
+    "unit_fingers": (1, 64),
+    "reference_units": (0, 1000),
+    "clamp_units": (0, 1000),
+    "rows": (0, 100),
+    "cascode_fingers": (1, 1000),
+    "cascode_finger_w_um": (0.14, 20),
+    "cascode_l_um": (0.44, 10),
+    "rppd_w_um": (0.49, 20),
+    "driver_r_l_um": (0.49, 500),
+    "clamp_r_l_um": (0.49, 500),
+    "clamp_c_pf": (None, 100),
+}
+BIAS_COUNTS = ("unit_fingers", "reference_units", "clamp_units", "rows", "cascode_fingers")
+
+
 def _number(where, value, bounds):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpecError(f"{where}: expected a number, got {value!r}")
@@ -153,7 +191,7 @@ def load(path) -> Spec:
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
 
-    unknown = sorted(set(data) - {"name", "kit", "design", "driver", *REQUIRED})
+    unknown = sorted(set(data) - {"name", "kit", "design", "driver", "bias", *REQUIRED})
     if unknown:
         raise SpecError(f"{path}: unknown key {unknown[0]}")
     for key in ("name", "kit"):
@@ -169,6 +207,15 @@ def load(path) -> Spec:
         values.update(_table(data, table, fields, required=True))
     design = Design(**_table(data, "design", DESIGN, required=False))
     driver = DriverDesign(**_table(data, "driver", DRIVER, required=False))
+    bias_values = _table(data, "bias", BIAS, required=False)
+    for key in BIAS_COUNTS:
+        if key in bias_values:
+            if bias_values[key] != int(bias_values[key]):
+                raise SpecError(f"{path}: bias.{key} must be a whole number, got {bias_values[key]:g}")
+            bias_values[key] = int(bias_values[key])
+    if bias_values.get("clamp_c_pf", 0) < 0:
+        raise SpecError(f"{path}: bias.clamp_c_pf must not be negative")
+    bias = BiasDesign(**bias_values)
 
     # CONSISTENCY
     if not values["f_low_hz"] < values["f0_hz"] < values["f_high_hz"]:
@@ -185,4 +232,5 @@ def load(path) -> Spec:
     if not 0 <= design.knee_v < values["vdd_v"] * (1 - values["tolerance_pct"] / 100):
         raise SpecError(f"{path}: design.knee_v must lie between 0 and the lowest supply")
 
-    return Spec(name=data["name"], kit=data["kit"], design=design, path=str(path), driver=driver, **values)
+    return Spec(name=data["name"], kit=data["kit"], design=design, path=str(path), driver=driver, bias=bias,
+                **values)

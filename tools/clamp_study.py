@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Clamp study of pa35_bias inside the class-E stage, at every corner and for several clamp widths."""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lipwend import bias, clampstudy, corners as corner_table, ngspice, size, spec as spec_reader  # noqa: E402
+
+AMPLITUDE_V = 1.6  # through 5 ohm and C6, 2.4 to 2.5 V peak to peak at the gate, the sizing's drive
+SOURCE_OHM = 5.0
+SPACING_HZ = 35e6
+BEAT_PERIODS = 100  # 3.5 GHz over 35 MHz
+TWOTONE_PERIODS = 4 * BEAT_PERIODS
+
+
+def _run(job):
+    name, deck, folder = job
+    ngspice.run(deck, Path(folder))
+    return name
+
+
+def _cell(key, value, schedule):
+    if value is None:
+        segment = {"settle_periods": schedule.on, "down_periods": schedule.down, "up_periods": schedule.up}[key]
+        return f"> {int(0.9 * segment)}"
+    if key.endswith("_s"):
+        return f"{value * 1e9:.1f} ns"
+    return f"{value:.3f}" if isinstance(value, float) else str(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--units", default="50,100,200", help="clamp units to try, comma separated")
+    parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
+    parser.add_argument("--root", default="build/clamp_study")
+    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    args = parser.parse_args(argv)
+
+    spec = spec_reader.load(ROOT / "specs" / "pa35.toml")
+    design = ROOT / "design" / "pa35"
+    driver_values = size.read_sizing(design / "driver.toml")["driver"]
+    bias_values = size.read_sizing(design / "bias.toml")["bias"]
+    interstage = size.read_sizing(design / "interstage.toml")["interstage"]
+    corner_list = corner_table.load_corners(ROOT / "signoff" / "pa35.limits.toml")
+    if args.corner:
+        corner_list = [corner for corner in corner_list if corner.name in args.corner]
+
+    drive = clampstudy.Drive(amplitude_v=AMPLITUDE_V, source_ohm=SOURCE_OHM, c6_f=float(interstage["c6_f"]),
+                             freq_hz=spec.f0_hz, ibias_a=float(bias_values["ibias_ua"]) * 1e-6)
+    schedule = clampstudy.Schedule(on=200, down=500, up=200, off=300)
+    root = Path(args.root)
+
+    jobs, cases = [], []
+    for units in (int(value) for value in args.units.split(",")):
+        cell = dataclasses.replace(bias.bias_cell(spec.bias, driver_values), clamp_units=units)
+        for corner in corner_list:
+            folder = root / f"{units}_{corner.name}"
+            jobs.append((f"{units} {corner.name} tone", clampstudy.tone_deck(corner, ROOT, cell, drive, schedule),
+                         str(folder / "tone")))
+            jobs.append((f"{units} {corner.name} twotone",
+                         clampstudy.twotone_deck(corner, ROOT, cell, drive, SPACING_HZ, TWOTONE_PERIODS),
+                         str(folder / "twotone")))
+            cases.append((units, corner, folder))
+
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+        for name in pool.map(_run, jobs):
+            print(f"done {name}", flush=True)
+
+    rows = []
+    for units, corner, folder in cases:
+        time, data = clampstudy.read_data(folder / "tone" / "tone.data")
+        tone = clampstudy.tone_figures(time, data, drive.period_s, schedule)
+        time, data = clampstudy.read_data(folder / "twotone" / "twotone.data")
+        two = clampstudy.twotone_figures(time, data, drive.period_s, BEAT_PERIODS, tone.gate_mean_v)
+        rows.append({"units": units, "corner": corner.name, **dataclasses.asdict(tone), **dataclasses.asdict(two)})
+
+    (root / "study.json").write_text(json.dumps(rows, indent=1))
+    keys = ("gate_low_v", "gate_high_v", "gate_mean_v", "x_peak_v", "vgd_peak_v", "settle_periods",
+            "down_periods", "down_tau_s", "up_periods", "off_peak_ma", "off_periods", "floor_v", "tracking")
+    print("| units | corner | " + " | ".join(keys) + " |")
+    for row in rows:
+        cells = [_cell(key, row[key], schedule) for key in keys]
+        print(f"| {row['units']} | {row['corner']} | " + " | ".join(cells) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
