@@ -167,10 +167,12 @@ def test_area_reported(drawn):
 @pytest.mark.parametrize("changes, message", [
     ({"clamp_r": cells.BiasResistor(1.0, 0.495)}, r"XRC: rppd length 495 nm is under the 500 nm of Rppd.e"),
     ({"driver_r": cells.BiasResistor(0.45, 20.0)}, r"XRB: rppd width 450 nm is under the 500 nm of Rppd.a"),
-    ({"cascode_l_um": 0.4}, r"XK: sg13_hv_nmos 8 x 5.0 um at 0.4 um: .*Gat.a3"),
+    ({"cascode_l_um": 0.4}, r"XK: sg13_hv_nmos 48 x 5.0 um at 0.4 um: .*Gat.a3"),
     ({"l_um": 0.12}, r"mirror: gate length 120 nm is under the 130 nm of Gat.a1"),
     ({"finger_w_um": 0.32}, r"mirror: finger width 320 nm leaves its source strips too short"),
     ({"finger_w_um": 2.0025}, r"mirror: 2.0025 um is not on the 5 nm grid"),
+    ({"clamp_c": (2, 1.13)}, r"XCC: plates of 1.13 um are under the 1.14 um of MIM.a"),
+    ({"clamp_c": (2, 25.002)}, r"XCC: 25.002 um is not on the 5 nm grid"),
 ])
 def test_undrawable_cell_refused_with_its_part(cell, changes, message):
     with pytest.raises(bias.BiasLayoutError, match=message):
@@ -186,18 +188,62 @@ def test_zero_units_refused(cell):
         replace(cell, reference_units=0)
 
 
+# CLAMP MIM
+def test_clamp_plates_drawn_with_the_cells_count_and_side(drawn, cell):
+    layout, top, _ = drawn
+    plates, side_um = cell.clamp_c
+    mims = list(region(layout, top, "MIM").each())
+    assert plates == 2 and len(mims) == plates
+    for mim in mims:
+        assert mim.is_box()
+        assert (mim.bbox().width(), mim.bbox().height()) == (tech.nm(side_um), tech.nm(side_um))
+
+
+def test_clamp_plates_between_vc_and_vss(drawn):
+    """Top plate on VC through TopMetal1, bottom plate on VSS through Metal5, probed at each MIM's centre."""
+    layout, top, _ = drawn
+    points = {}
+    for index, mim in enumerate(region(layout, top, "MIM").each()):
+        points[index, "top"] = ("TopMetal1", mim.bbox().center())
+        points[index, "bottom"] = ("Metal5", mim.bbox().center())
+    names = probe(layout, top, points)
+    assert len(names) == 4
+    for (_, plate), net in names.items():
+        assert net == {"top": "VC", "bottom": "VSS"}[plate], plate
+
+
+def test_no_plates_no_mim(cell):
+    layout, report = bias.build(replace(cell, clamp_c=(0, 0.0)))
+    top = layout.cell(cell.name)
+    for name in ("MIM", "Vmim"):
+        assert region(layout, top, name).is_empty()
+    assert report.area_um2 < bias.build(cell)[1].area_um2
+
+
+def test_least_plate_drawn(cell):
+    layout, _ = bias.build(replace(cell, clamp_c=(1, 1.14)))
+    mims = list(region(layout, layout.cell(cell.name), "MIM").each())
+    assert [(mim.bbox().width(), mim.bbox().height()) for mim in mims] == [(1140, 1140)]
+
+
+@pytest.mark.parametrize("frame, columns", [
+    (db.Box(0, 0, 10000, 200000), 1),  # tall cell: the plates stacked beside it
+    (db.Box(0, 0, 200000, 10000), 3),  # flat cell: the plates in one row
+])
+def test_clamp_rows_give_the_least_cell(frame, columns):
+    assert bias._clamp_columns((3, 10.0), frame, -5000, 0) == columns
+
+
 # LOADER
 def table(cell):
-    return {"finger_w_um": cell.finger_w_um, "l_um": cell.l_um, "unit_fingers": cell.unit_fingers,
-            "reference_units": cell.reference_units, "clamp_units": cell.clamp_units, "rows": cell.rows,
-            "cascode_finger_w_um": cell.cascode_finger_w_um, "cascode_fingers": cell.cascode_fingers,
-            "cascode_l_um": cell.cascode_l_um, "driver_r_w_um": cell.driver_r.w_um,
-            "driver_r_l_um": cell.driver_r.l_um, "clamp_r_w_um": cell.clamp_r.w_um, "clamp_r_l_um": cell.clamp_r.l_um}
+    return load_case().table(cell)
 
 
 def test_loader_gives_the_cell_back(cell):
     assert bias.bias_cell(table(cell)) == cell
     assert bias.bias_cell(table(cell) | {"finger_w_um": 2, "ibias_ua": 50.0}) == cell
+    bare = bias.bias_cell(table(cell) | {"clamp_c_plates": 0, "clamp_c_side_um": 0.0})
+    assert bare == replace(cell, clamp_c=(0, 0.0))
 
 
 @pytest.mark.parametrize("key", bias.FLOATS + bias.INTEGERS)
@@ -216,6 +262,10 @@ def test_loader_refuses_a_missing_field(cell, key):
     ("cascode_fingers", 7, "cascode_fingers must be even and at least 2, not 7"),
     ("reference_units", 0, "reference_units must be at least 1"),
     ("driver_r_l_um", 0.0, "rppd l_um must be positive"),
+    ("clamp_c_plates", 2.0, "clamp_c_plates must be a whole number, not 2.0"),
+    ("clamp_c_side_um", "25", "clamp_c_side_um must be a number, not '25'"),
+    ("clamp_c_plates", -1, "clamp_c must be (plates, side um) with a positive side"),
+    ("clamp_c_side_um", 0.0, "clamp_c must be (plates, side um) with a positive side"),
 ])
 def test_loader_refuses_a_garbled_field(cell, key, value, message):
     with pytest.raises(bias.BiasLayoutError, match=re.escape(message)):
@@ -229,7 +279,7 @@ def test_loader_refuses_a_missing_table():
 
 # LIPWEND DRAW
 def bias_toml(values):
-    return "[bias]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"') for key, value in values.items())
+    return load_case().toml(values)
 
 
 def test_draw_picks_up_bias_toml_beside_the_sizing(tmp_path, cell, capsys):

@@ -1,4 +1,4 @@
-"""pa35_bias: the common-centroid mirror, the cascoded clamp of the switch gate and the two rppd resistors."""
+"""pa35_bias: the common-centroid mirror, the cascoded clamp of the switch gate, its MIM and the two rppd resistors."""
 
 import math
 from dataclasses import dataclass
@@ -7,11 +7,12 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cells import BiasCell, BiasResistor
+from .driver import DriverLayoutError, Parts, mim_group, put
 from .mirror import centroid_offset, centroid_rows, draw_mirror
 from .mos import RING, draw_mos
 from .output import tv2_array
 from .rppd import draw_rppd
-from .tech import MN_END, TM2_SPACE, VIA, VIA_SPACE, VIA_SPACE_ARRAY, Canvas, cuts, new_layout, nm, stack
+from .tech import MN_END, TM1_SPACE, TM2_SPACE, VIA, VIA_SPACE, VIA_SPACE_ARRAY, Canvas, cuts, new_layout, nm, stack
 
 NETS = {"R": ("IBIAS", "IBIAS"), "C": ("VC", "X")}  # label: (gate, drain)
 X_WIDTH = 1500  # X rails and spine; the clamp current of the switch gate runs here
@@ -24,8 +25,8 @@ VSS_RAIL = 2000  # Metal5 along the bottom of both rings
 LINK = 500  # overlap of a Metal1 or Metal2 link onto a landing
 
 FLOATS = ("finger_w_um", "l_um", "cascode_finger_w_um", "cascode_l_um", "driver_r_w_um", "driver_r_l_um",
-          "clamp_r_w_um", "clamp_r_l_um")
-INTEGERS = ("unit_fingers", "reference_units", "clamp_units", "cascode_fingers", "rows")
+          "clamp_r_w_um", "clamp_r_l_um", "clamp_c_side_um")
+INTEGERS = ("unit_fingers", "reference_units", "clamp_units", "cascode_fingers", "rows", "clamp_c_plates")
 
 
 class BiasLayoutError(ValueError):
@@ -53,7 +54,8 @@ def bias_cell(values: dict) -> BiasCell:
                         cascode_fingers=values["cascode_fingers"], cascode_l_um=float(values["cascode_l_um"]),
                         driver_r=BiasResistor(float(values["driver_r_w_um"]), float(values["driver_r_l_um"])),
                         clamp_r=BiasResistor(float(values["clamp_r_w_um"]), float(values["clamp_r_l_um"])),
-                        rows=values["rows"])
+                        rows=values["rows"],
+                        clamp_c=(values["clamp_c_plates"], float(values["clamp_c_side_um"])))
     except ValueError as error:
         raise BiasLayoutError(f"[bias] {error}") from None
 
@@ -99,10 +101,12 @@ def draw_bias(cell: BiasCell) -> db.Layout:
 
 
 def build(cell: BiasCell):
-    """The layout and its report: mirror at the origin, cascode right of it, both resistors above."""
+    """The layout and its report: mirror at the origin, cascode right of it, both resistors above, the clamp's MIM
+    left of everything."""
     layout = new_layout()
     top = layout.create_cell(cell.name)
     canvas = Canvas(layout, top)
+    plates = cell.clamp_c[0] > 0
     finger_w = _um("mirror", cell.finger_w_um)
     gate_l = _um("mirror", cell.l_um)
 
@@ -159,11 +163,13 @@ def build(cell: BiasCell):
     canvas.pin("Metal5", "VSS", db.Box(rail.left, rail.bottom, rail.left + LANDING, rail.top))
 
     # RESISTORS ABOVE EVERYTHING, FIRST HEADS OVER THE IBIAS SPINE; XRC LOW SO THAT VC DROPS STRAIGHT DOWN
+    # the channel is widened to a landing when VC has to rise to the MIM's TopMetal1
     channel = max(ring.top, cascode_ring.top, vdd.top) + GAP
+    lane = LANDING if plates else ROUTE
     xrc_local = _rppd_ports("XRC", cell.clamp_r)
     xrb_local = _rppd_ports("XRB", cell.driver_r)
     left = ibias.center().x - xrc_local.first.center().x
-    xrc = draw_rppd(canvas, cell.clamp_r, left, channel + ROUTE + GAP)
+    xrc = draw_rppd(canvas, cell.clamp_r, left, channel + lane + GAP)
     xrb_bottom = xrc.outline.top + RPPD_GAP
     left = ibias.center().x - xrb_local.first.center().x
     xrb = draw_rppd(canvas, cell.driver_r, left, xrb_bottom)
@@ -194,9 +200,44 @@ def build(cell: BiasCell):
     _stack_to_top(canvas, vb, 1, top_metal=1)
     canvas.pin("TopMetal1", "VB", vb)
 
+    # CLAMP MIM: LEFT OF EVERYTHING, ITS BOTTOM LEVEL WITH THE VSS RAIL
+    if plates:
+        vc_landing = db.Box(vc.center().x - LANDING // 2, channel, vc.center().x + LANDING // 2, channel + LANDING)
+        _stack_to_top(canvas, vc_landing, 1, top_metal=1)
+        bar_right = top.bbox().left - TM1_SPACE - LANDING + LINK
+        columns = _clamp_columns(cell.clamp_c, top.bbox(), bar_right, ring.bottom)
+        parts = Parts(layout, top)
+        group = mim_group(parts, cell.clamp_c, "XCC", columns)
+        left = bar_right - (group.bars[0].right - group.box.left)
+        bars, bottoms, _ = put(parts, group, left, ring.bottom + group.box.height())
+
+        # VC: A TOPMETAL1 STRAP FROM THE LANDING, A RISER UP THE BLOCK'S RIGHT SIDE TO ITS TOP BAR
+        riser = canvas.box("TopMetal1", bar_right - LINK, min(channel, bars[0].bottom), bar_right - LINK + LANDING,
+                           max(bars[0].top, channel + LANDING))
+        canvas.box("TopMetal1", riser.left, channel, vc_landing.right, channel + LANDING)
+
+        # VSS: THE RAIL ON TO THE LOWEST BOTTOM PLATE
+        canvas.box("Metal5", bottoms[-1].right - LINK, ring.bottom, ring.left + LINK, ring.bottom + VSS_RAIL)
+
     top.flatten(-1, True)
     offsets = {label: centroid_offset(pattern, label) for label in NETS}
     return layout, BiasReport(pattern, offsets, top.bbox(), mirror.units, mirror.gates, ring, mirror.ring_width)
+
+
+def _clamp_columns(plates, frame, bar_right, bottom):
+    """Plates a row of the clamp's MIM block that give the least cell; the fewest rows on a tie."""
+    best = None
+    for columns in range(plates[0], 0, -1):
+        layout = new_layout()
+        try:
+            group = mim_group(Parts(layout, layout.create_cell("probe")), plates, "XCC", columns)
+        except DriverLayoutError as error:
+            raise BiasLayoutError(str(error)) from None
+        box = group.box.moved(db.Vector(bar_right - group.bars[0].right, bottom - group.box.bottom))
+        area = (frame + box).area()
+        if best is None or area < best[0]:
+            best = (area, columns)
+    return best[1]
 
 
 def _stack_to_top(canvas, box, low, top_metal=2):
