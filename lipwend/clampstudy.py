@@ -74,6 +74,8 @@ def _stage(root: Path, cell: BiasCell, drive: Drive, route_h: float):
 IREF 0 ibias dc {drive.ibias_a:.6g}
 XB ibias vb g vdd_cold 0 pa35_bias
 CVB vb 0 2p
+* a start for the solver only: at ss and -40 C the operating point meets a singular matrix from 0 V
+.nodeset v(ibias)=0.4 v(vb)=0.4 v(xb.vc)=0.4
 
 * STAGE, 1 NH ROUTE, 50 OHM LOAD
 XOUT g vdd_cold out 0 pa35_output
