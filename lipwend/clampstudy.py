@@ -98,7 +98,7 @@ def _tail(step, stop, data):
 run
 set wr_singlescale
 set numdgt=9
-wrdata {data} v(g) v(xb.x) v(xout.d) i(vdd) v(xb.vc) i(v.xb.vkx)
+wrdata {data} v(g) v(xb.x) v(xout.d) i(vdd) v(xb.vc) i(v.xb.vkx) v(out)
 .endc
 .end
 """
@@ -129,7 +129,8 @@ def twotone_deck(corner: Corner, root, cell: BiasCell, drive: Drive, spacing_hz:
 
 # PER-PERIOD FIGURES
 
-COLUMNS = ("gate", "x", "drain", "supply", "vc", "cascode")
+COLUMNS = ("gate", "x", "drain", "supply", "vc", "cascode", "out")
+LOAD_OHM = 50.0
 
 
 def read_data(path):
@@ -165,7 +166,9 @@ def per_period(time, values, period_s, points=POINTS_PER_PERIOD):
         raise StudyError("time and values must be arrays of one length, two points at least")
     if not period_s > 0:
         raise StudyError("period must be positive")
-    count = int(math.floor((time[-1] - time[0]) / period_s + 1e-6))
+    # the grid's last point lies one step before the period's end, so a run ending a rounding error short
+    # of a whole period still holds it
+    count = int(math.floor((time[-1] - time[0]) / period_s + 1 / points))
     if count < 1:
         raise StudyError("the waveform holds no whole period")
     grid = time[0] + np.arange(count * points) * (period_s / points)
@@ -214,6 +217,23 @@ def time_constant(levels, start, stop, period_s):
     return float(reached[0]) * period_s
 
 
+def fundamental_dbm(time, values, period_s, start, stop, load_ohm=LOAD_OHM, points=POINTS_PER_PERIOD):
+    """Power at the fundamental into load_ohm over whole periods start to stop, by a DFT on a uniform grid."""
+    if not 0 <= start < stop:
+        raise StudyError(f"periods {start} to {stop} are no window")
+    time = np.asarray(time, dtype=float)
+    grid = time[0] + (start * points + np.arange((stop - start) * points)) * (period_s / points)
+    if grid[-1] > time[-1]:
+        raise StudyError(f"the run ends before period {stop}")
+    sampled = np.interp(grid, time, np.asarray(values, dtype=float))
+    phase = 2 * math.pi * np.arange(sampled.size) / points
+    amplitude = 2 * abs(np.mean(sampled * np.exp(-1j * phase)))
+    power = amplitude ** 2 / (2 * load_ohm)
+    if not power > 0:
+        raise StudyError("no power at the fundamental")
+    return float(10 * math.log10(power / 1e-3))
+
+
 @dataclass(frozen=True)
 class ToneFigures:
     gate_low_v: float  # negative peak, least of the settled periods
@@ -226,7 +246,10 @@ class ToneFigures:
     down_tau_s: float
     up_periods: int  # after the step back to -3 dBm
     off_peak_ma: float  # largest per-period supply current after RF stops
-    off_periods: int  # periods after RF stops until the supply draws under 1 mA
+    off_periods: int  # periods after RF stops until the supply draws under 1 mA; None if it never does
+    off_end_ma: float  # supply current in the run's last period
+    pout_dbm: float  # fundamental into the load over the last ten periods before RF stops
+    supply_ma: float  # over the same periods
 
 
 def tone_figures(time, data, period_s, schedule: Schedule) -> ToneFigures:
@@ -241,8 +264,6 @@ def tone_figures(time, data, period_s, schedule: Schedule) -> ToneFigures:
     settled = slice(third - 10, third)
     off = supply.mean[third:stop]
     below = np.nonzero(off < SWITCH_OFF_A)[0]
-    if below.size == 0:
-        raise StudyError(f"the supply still draws {1e3 * off[-1]:.2f} mA at the end of the run")
     return ToneFigures(
         gate_low_v=float(gate.low[settled].min()),
         gate_high_v=float(gate.high[settled].max()),
@@ -254,7 +275,10 @@ def tone_figures(time, data, period_s, schedule: Schedule) -> ToneFigures:
         down_tau_s=time_constant(gate.mean, first, second, period_s),
         up_periods=settled_within(gate.mean, second, third),
         off_peak_ma=float(1e3 * off.max()),
-        off_periods=int(below[0]),
+        off_periods=int(below[0]) if below.size else None,
+        off_end_ma=float(1e3 * off[-1]),
+        pout_dbm=fundamental_dbm(time, data["out"], period_s, third - 10, third),
+        supply_ma=float(1e3 * supply.mean[third - 10:third].mean()),
     )
 
 

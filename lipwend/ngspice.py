@@ -89,7 +89,7 @@ def parse(log, folder=Path(".")):
     return values
 
 
-def run(deck: str, folder: Path, expect=(), kit=KIT) -> dict[str, float]:
+def run(deck: str, folder: Path, expect=(), kit=KIT, timeout_s=TIMEOUT_S) -> dict[str, float]:
     """Run one deck in batch mode in `folder` and return the values it printed.
 
     A value is returned from each output line of the form `name = number`: a deck
@@ -122,10 +122,10 @@ def run(deck: str, folder: Path, expect=(), kit=KIT) -> dict[str, float]:
                 stdin=subprocess.DEVNULL,
                 stdout=log_file,
                 stderr=subprocess.STDOUT,
-                timeout=TIMEOUT_S,
+                timeout=timeout_s,
             )
         except subprocess.TimeoutExpired:
-            _fail(folder, f"ngspice still running after {TIMEOUT_S} s, stopped")
+            _fail(folder, f"ngspice still running after {timeout_s} s, stopped")
     log = (folder / LOG).read_text(errors="replace")
 
     if process.returncode != 0:

@@ -92,7 +92,7 @@ def synthetic_run(schedule, mean_of_period, amplitude_of_period, supply_of_perio
     phase = 2 * math.pi * time / PERIOD
     gate = mean_of_period[index] + amplitude_of_period[index] * np.cos(phase)
     data = {"gate": gate, "x": 0.1 * np.cos(phase), "drain": 2.0 + 0 * time, "supply": -supply_of_period[index],
-            "vc": 0.4 + 0 * time, "cascode": 0 * time}
+            "vc": 0.4 + 0 * time, "cascode": 0 * time, "out": 1.0 * np.sin(phase + 0.3)}
     return time, data
 
 
@@ -126,15 +126,35 @@ def test_tone_figures_on_a_made_run():
     assert figures.off_peak_ma == pytest.approx(20.0, rel=1e-6)
     # 20 exp(-k/3) mA under 1 mA from k = 3 ln(20) = 9.0
     assert figures.off_periods == 9
+    # 1 V amplitude into 50 ohm is 10 mW
+    assert figures.pout_dbm == pytest.approx(10.0, abs=1e-3)
+    assert figures.supply_ma == pytest.approx(12.0)
 
 
-def test_tone_figures_refuse_a_short_run_and_a_supply_still_on():
+def test_fundamental_of_a_sine_against_hand_values_and_a_wrong_period():
+    time, values = sine(20, mean=0.3, amplitude=0.5)
+    # 0.5 V into 50 ohm: 2.5 mW, 3.98 dBm; the mean is no fundamental. Linear interpolation from 97 points a
+    # period reads 0.003 dB low.
+    assert clampstudy.fundamental_dbm(time, values, PERIOD, 5, 15) == pytest.approx(10 * math.log10(2.5), abs=0.01)
+    assert clampstudy.fundamental_dbm(time, values, PERIOD, 5, 15, load_ohm=25) == pytest.approx(
+        10 * math.log10(5.0), abs=0.01)
+    assert abs(clampstudy.fundamental_dbm(time, values, PERIOD * 1.05, 5, 15) - 10 * math.log10(2.5)) > 0.05
+    with pytest.raises(StudyError, match="ends before"):
+        clampstudy.fundamental_dbm(time, values, PERIOD, 15, 25)
+    with pytest.raises(StudyError, match="no window"):
+        clampstudy.fundamental_dbm(time, values, PERIOD, 5, 5)
+    with pytest.raises(StudyError, match="no power"):
+        clampstudy.fundamental_dbm(time, 0 * values, PERIOD, 5, 15)
+
+
+def test_tone_figures_refuse_a_short_run_and_mark_a_supply_still_on():
     schedule = clampstudy.Schedule(on=40, down=60, up=40, off=40)
     stop = schedule.edges[-1]
     ones = np.ones(stop)
     time, data = synthetic_run(schedule, ones, ones, 0.012 * ones)
-    with pytest.raises(StudyError, match="still draws"):
-        clampstudy.tone_figures(time, data, PERIOD, schedule)
+    figures = clampstudy.tone_figures(time, data, PERIOD, schedule)
+    assert figures.off_periods is None
+    assert figures.off_end_ma == pytest.approx(12.0)
     short = time < (stop - 5) * PERIOD
     with pytest.raises(StudyError, match="schedule"):
         clampstudy.tone_figures(time[short], {key: value[short] for key, value in data.items()}, PERIOD, schedule)

@@ -20,17 +20,23 @@ SOURCE_OHM = 5.0
 SPACING_HZ = 35e6
 BEAT_PERIODS = 100  # 3.5 GHz over 35 MHz
 TWOTONE_PERIODS = 4 * BEAT_PERIODS
+RUN_TIMEOUT_S = 3600  # 1,200 periods of the stage with the per-finger switch take 5 to 12 minutes on one core
 
 
 def _run(job):
-    name, deck, folder = job
-    ngspice.run(deck, Path(folder))
+    name, deck, folder, reuse = job
+    folder = Path(folder)
+    data = folder / ("tone.data" if name.endswith(" tone") else "twotone.data")
+    if reuse and data.is_file() and (folder / ngspice.DECK).is_file() and (folder / ngspice.DECK).read_text() == deck:
+        return f"{name} (kept from an earlier run of the same deck)"
+    ngspice.run(deck, folder, timeout_s=RUN_TIMEOUT_S)
     return name
 
 
 def _cell(key, value, schedule):
     if value is None:
-        segment = {"settle_periods": schedule.on, "down_periods": schedule.down, "up_periods": schedule.up}[key]
+        segment = {"settle_periods": schedule.on, "down_periods": schedule.down, "up_periods": schedule.up,
+                   "off_periods": schedule.off / 0.9}[key]
         return f"> {int(0.9 * segment)}"
     if key.endswith("_s"):
         return f"{value * 1e9:.1f} ns"
@@ -43,6 +49,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
     parser.add_argument("--root", default="build/clamp_study")
     parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--reuse", action="store_true", help="keep a run whose deck is unchanged")
     args = parser.parse_args(argv)
 
     spec = spec_reader.load(ROOT / "specs" / "pa35.toml")
@@ -65,10 +72,10 @@ def main(argv=None):
         for corner in corner_list:
             folder = root / f"{units}_{corner.name}"
             jobs.append((f"{units} {corner.name} tone", clampstudy.tone_deck(corner, ROOT, cell, drive, schedule),
-                         str(folder / "tone")))
+                         str(folder / "tone"), args.reuse))
             jobs.append((f"{units} {corner.name} twotone",
                          clampstudy.twotone_deck(corner, ROOT, cell, drive, SPACING_HZ, TWOTONE_PERIODS),
-                         str(folder / "twotone")))
+                         str(folder / "twotone"), args.reuse))
             cases.append((units, corner, folder))
 
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
@@ -84,8 +91,9 @@ def main(argv=None):
         rows.append({"units": units, "corner": corner.name, **dataclasses.asdict(tone), **dataclasses.asdict(two)})
 
     (root / "study.json").write_text(json.dumps(rows, indent=1))
-    keys = ("gate_low_v", "gate_high_v", "gate_mean_v", "x_peak_v", "vgd_peak_v", "settle_periods",
-            "down_periods", "down_tau_s", "up_periods", "off_peak_ma", "off_periods", "floor_v", "tracking")
+    keys = ("pout_dbm", "supply_ma", "gate_low_v", "gate_high_v", "gate_mean_v", "x_peak_v", "vgd_peak_v", "settle_periods",
+            "down_periods", "down_tau_s", "up_periods", "off_peak_ma", "off_periods", "off_end_ma", "floor_v",
+            "tracking")
     print("| units | corner | " + " | ".join(keys) + " |")
     for row in rows:
         cells = [_cell(key, row[key], schedule) for key in keys]
