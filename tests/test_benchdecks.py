@@ -81,14 +81,13 @@ def switch_deck(freq, corner_name):
 
 @pytest.mark.parametrize("freq", [2.4e9, 3.8e9])
 def test_switch_bench_at_the_row_frequency(tmp_path, freq):
-    values = ngspice.run(switch_deck(freq, "tt"), tmp_path, ("ron_ohm", "cd0_ff", "cdvdd_ff", "freq_hz", "idle_ma"))
+    values = ngspice.run(switch_deck(freq, "tt"), tmp_path, ("ron_ohm", "cd0_ff", "cdvdd_ff", "freq_hz"))
     assert values["freq_hz"] == pytest.approx(freq, rel=1e-9)
     assert values["ron_ohm"] == pytest.approx(4.0, rel=1e-6)
     assert values["cd0_ff"] == pytest.approx(500.0, rel=1e-6)
     assert values["cdvdd_ff"] == pytest.approx(500.0, rel=1e-6)
 
 
-def test_switch_bench_idle_current_follows_the_corner_supply(tmp_path):
-    # the stub draws vdd / 4 ohm at the bias point
-    values = ngspice.run(switch_deck(3.5e9, "ss_hot"), tmp_path, ("idle_ma",))
-    assert values["idle_ma"] == pytest.approx(1e3 * 0.665 / 4, rel=1e-6)
+def test_switch_bench_leaves_the_idle_current_to_the_bias_bench(tmp_path):
+    values = ngspice.run(switch_deck(3.5e9, "ss_hot"), tmp_path, ("ron_ohm",))
+    assert "idle_ma" not in values
