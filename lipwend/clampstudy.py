@@ -246,7 +246,7 @@ class ToneFigures:
     down_tau_s: float
     up_periods: int  # after the step back to -3 dBm
     off_peak_ma: float  # largest per-period supply current after RF stops
-    off_periods: int  # periods after RF stops until the supply draws under 1 mA; None if it never does
+    off_periods: int  # periods after RF stops until the supply stays under 1 mA; None if it never does
     off_end_ma: float  # supply current in the run's last period
     pout_dbm: float  # fundamental into the load over the last ten periods before RF stops
     supply_ma: float  # over the same periods
@@ -263,7 +263,9 @@ def tone_figures(time, data, period_s, schedule: Schedule) -> ToneFigures:
 
     settled = slice(third - 10, third)
     off = supply.mean[third:stop]
-    below = np.nonzero(off < SWITCH_OFF_A)[0]
+    above = np.nonzero(off >= SWITCH_OFF_A)[0]
+    # the feed coil rings after RF stops, so the count runs to the last period at 1 mA or more
+    off_periods = 0 if above.size == 0 else (None if above[-1] == off.size - 1 else int(above[-1]) + 1)
     return ToneFigures(
         gate_low_v=float(gate.low[settled].min()),
         gate_high_v=float(gate.high[settled].max()),
@@ -275,7 +277,7 @@ def tone_figures(time, data, period_s, schedule: Schedule) -> ToneFigures:
         down_tau_s=time_constant(gate.mean, first, second, period_s),
         up_periods=settled_within(gate.mean, second, third),
         off_peak_ma=float(1e3 * off.max()),
-        off_periods=int(below[0]) if below.size else None,
+        off_periods=off_periods,
         off_end_ma=float(1e3 * off[-1]),
         pout_dbm=fundamental_dbm(time, data["out"], period_s, third - 10, third),
         supply_ma=float(1e3 * supply.mean[third - 10:third].mean()),

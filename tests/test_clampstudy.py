@@ -126,6 +126,12 @@ def test_tone_figures_on_a_made_run():
     assert figures.off_peak_ma == pytest.approx(20.0, rel=1e-6)
     # 20 exp(-k/3) mA under 1 mA from k = 3 ln(20) = 9.0
     assert figures.off_periods == 9
+
+    # a ring back over 1 mA after the first dip counts to its end
+    supply[third + 12] = 0.002
+    time, data = synthetic_run(schedule, mean, amplitude, supply)
+    assert clampstudy.tone_figures(time, data, PERIOD, schedule).off_periods == 13
+    supply[third + 12] = 0.0
     # 1 V amplitude into 50 ohm is 10 mW
     assert figures.pout_dbm == pytest.approx(10.0, abs=1e-3)
     assert figures.supply_ma == pytest.approx(12.0)

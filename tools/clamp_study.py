@@ -46,6 +46,7 @@ def _cell(key, value, schedule):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--units", default="50,100,200", help="clamp units to try, comma separated")
+    parser.add_argument("--cascode", default="", help="cascode fingers to try, comma separated (default the sizing's)")
     parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
     parser.add_argument("--root", default="build/clamp_study")
     parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
@@ -67,16 +68,20 @@ def main(argv=None):
     root = Path(args.root)
 
     jobs, cases = [], []
-    for units in (int(value) for value in args.units.split(",")):
-        cell = dataclasses.replace(bias.bias_cell(spec.bias, driver_values), clamp_units=units)
+    sized = bias.bias_cell(spec.bias, driver_values)
+    cascodes = [int(value) for value in args.cascode.split(",")] if args.cascode else [sized.cascode_fingers]
+    variants = [(int(units), cascode) for units in args.units.split(",") for cascode in cascodes]
+    for units, cascode in variants:
+        cell = dataclasses.replace(sized, clamp_units=units, cascode_fingers=cascode)
+        label = f"{units}" if cascode == sized.cascode_fingers else f"{units}k{cascode}"
         for corner in corner_list:
-            folder = root / f"{units}_{corner.name}"
-            jobs.append((f"{units} {corner.name} tone", clampstudy.tone_deck(corner, ROOT, cell, drive, schedule),
+            folder = root / f"{label}_{corner.name}"
+            jobs.append((f"{label} {corner.name} tone", clampstudy.tone_deck(corner, ROOT, cell, drive, schedule),
                          str(folder / "tone"), args.reuse))
-            jobs.append((f"{units} {corner.name} twotone",
+            jobs.append((f"{label} {corner.name} twotone",
                          clampstudy.twotone_deck(corner, ROOT, cell, drive, SPACING_HZ, TWOTONE_PERIODS),
                          str(folder / "twotone"), args.reuse))
-            cases.append((units, corner, folder))
+            cases.append((label, corner, folder))
 
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         for name in pool.map(_run, jobs):

@@ -6,12 +6,12 @@ Lipwend sizes, draws and signs off class-E transmit stages on IHP SG13G2. The fi
 
 On a fresh machine, from the repository root:
 
-    make pa35     # sizes and draws the switch, the output stage and the driver from specs/pa35.toml, extracts them, signs them off, compares with the sizing, runs the stage and output benches, sizes the interstage
+    make pa35     # sizes and draws the switch, the output stage, the driver and the bias from specs/pa35.toml, extracts them, signs them off, compares with the sizing, runs the stage and output benches, sizes the interstage
     make test     # passes the tests
 
 Both install the Python package first (`pip install -e '.[test]'`). `make pa35` rewrites design/pa35 from the specification, and CI fails if that changes a committed file.
 
-The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches, the bias and the macro pa35 are not built, the switch's idle current at the 1.25 V gate bias is above its limit, the driver delivers a tenth of the drive that the interstage needs, and some rows stand as 'tool:' rows. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
+The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the driver delivers a tenth of the drive that the interstage needs, and some rows stand as 'tool:' rows. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
 
 ## Sizing another specification
 
@@ -30,6 +30,8 @@ At 2.4 GHz no feed coil of 16 um or less reaches the Q floor of 12 at ss_hot (th
 `output` and `stage` run at f0 of the sizing and at each corner's supply. A sizing whose f0 lies outside its own band, or whose supply differs from the tt corner's, is refused with both values named. In a signoff run the benches take vdd, temp and freq from signoff's corner and row (every project row sets freq to f0), and no deck sets them itself.
 
 A specification that cannot be built is refused for the first physical limit that it breaks, in this order: the peak drain voltage at the highest supply of the tolerance against the sg13_hv_nmos rating less 0.15 V, then the switch's Ron times drain capacitance at f0, then the match (R_E must be below the load). The message names the limit and the value. A 1.0 V supply, for example, is refused because the stage would peak at 3.86 V at 1.05 V.
+
+`lipwend bias DRIVER --out DIR --root RUNS` sizes pa35_bias after `driver`, from the specification's [bias] table. It sweeps the diode-connected reference at every corner of the limits file and takes the greatest density that holds IBIAS at or under pin_max_v less pin_margin_v at every corner. It writes bias.toml, pa35_bias.spice, the bench load bias_load.spice and bias_iset and bias_ratio into bench_params.spice in DIR; `draw` then draws pa35_bias when bias.toml is found next to the sizing. tools/clamp_study.py runs the clamp study of doc/pa35_bias.rst outside CI.
 
 ## The optimiser's design
 
@@ -77,9 +79,10 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | optimiser (lipwend.optimize, lipwend.stageopt) | differential evolution over switch width, Q_L, R_E, feed ratio and coil Q floor; every L, C and coil from the closed forms; objective the box of the drawn pa35_output; rows at the five corners with the sine gate drive (benches/optimize.sp); `lipwend optimize` and tools/benchmark_optimizer.py, outside CI |
 | predistortion (lipwend.predistort, lipwend.interstage, lipwend.chain, lipwend.twotone) | cubic fits of the stage (a), the switch gate's current (y) and the interstage (b) from ngspice sweeps on the extracted switch; the interstage C5, L6 (a drawn spiral) and C6 sized for the gate swing and the least third-order residue; two-tone check (benches/twotone.sp) against one series capacitor; `make predistort` writes design/pa35/interstage.toml. At tt the condition is not met (doc/derivations.rst, Predistortion) |
 | class-F driver (lipwend.driver, lipwend.layout.driver, pa35_driver) | width from the interstage's drive at the weakest corner, traps with the 3f0 pole on the drain, L-match with the drawn input coil and an rppd bias resistor (lipwend.layout.rppd), sg13_lv_nmos fingers (lipwend.layout.mos); drawn and signed off on our extraction; benches driver_sp and driver_tx (lipwend.driverbench) at five corners with the interstage and output stage behind it at schematic level. The drive into the interstage is pending (doc/pa35_driver.rst) |
+| bias (lipwend.bias, lipwend.layout.mirror, lipwend.layout.bias, pa35_bias) | common-centroid sg13_lv_nmos mirror with a dummy at each row end and a guard ring, the switch gate's clamp as its second output under an sg13_hv_nmos cascode, rppd feeds to VB and to the clamp's gate, MIM on the clamp's gate; drawn and signed off on Magic's extraction; bias bench (benches/bias.sp, lipwend.biasbench) at five corners and 40 mismatch samples with IBIAS from a PMOS mirror; clamp study (lipwend.clampstudy, tools/clamp_study.py); settle detector of the tx bench (lipwend.settle) |
 | output stage (lipwend.layout.output, pa35_output) | switch, feed coil and decap, C0, series coil and L-match MIM, sized by lipwend.size and drawn; benches/output.sp and the coil bench (lipwend.coilbench) at the five corners; `make output` (lipwend.outputbench) runs it with the coils' K line, which signoff refuses |
 
-`make test` extracts the cells of the committed sizing first, because the stage and extraction tests run on them. doc/derivations.rst derives the equations, doc/pa35_switch.rst, doc/classe_stage.rst, doc/spiral_model.rst, doc/pa35_output.rst, doc/pa35_driver.rst and doc/optimizer_benchmark.rst give the figures.
+`make test` extracts the cells of the committed sizing first, because the stage and extraction tests run on them. doc/derivations.rst derives the equations, doc/pa35_switch.rst, doc/classe_stage.rst, doc/spiral_model.rst, doc/pa35_output.rst, doc/pa35_driver.rst, doc/pa35_bias.rst and doc/optimizer_benchmark.rst give the figures.
 
 ## Listed misses
 
