@@ -94,7 +94,7 @@ ss_cold  6.49    -0.39  2.09   0.87   0.07   2.04   58      429     55.4     56 
 ff_hot   7.85    -0.48  1.91   0.73   0.29   2.12   37      79      8.9      36      10.7/25  0.40   0.53
 =======  ======  =====  =====  =====  =====  =====  ======  ======  =======  ======  =======  =====  ========
 
-At ss_cold the supply still draws 1.16 mA 300 periods after RF stops.
+At ss_cold the supply still draws 1.16 mA 300 periods after RF stops. As a second method for the power, the time average of v(RFOUT) squared over 50 ohm in the same 10 periods gives 7.353 dBm at tt against the DFT's 7.349 dBm, the harmonics making the difference.
 
 The width sets the trade, worst corner of each figure:
 
@@ -124,4 +124,8 @@ lipwend.settle is the detector that the tx bench will use. It accepts a run only
 Open points
 -----------
 
-OPEN
+- The gate does not follow the two-tone envelope and recovers slowly from a step down (finding B2). The bleed is the reference density times the clamp's width, and B3 holds the density. At ss_cold the cascode, with its gate on VDD at -40 C, limits the bleed further. A bleed that follows a 35 MHz envelope would cost about 1 mW of drive.
+- The driver's gate sits at the pin voltage, 0.372 V at tt, while the driver was sized and is benched at 0.5 V on VB. At the mirror's bias its drive into the interstage falls to a third. The driver sizing should take the mirror's bias at each corner.
+- The interstage study, the driver's bench load (driver_load.spice) and the optimiser still hold the switch gate at a fixed 1.25 V through 10 kohm or drive it with a fixed sine. With the clamp the gate's mean level is 0.73 to 0.87 V at the sizing's drive, and it moves with the drive.
+- The tx bench's settle windows must be at least 200 periods (57.1 ns), which its CI time must allow.
+- The clamp study runs the output stage at schematic level with an ideal IBIAS and an ideal sine drive. The tx bench of the macro will give the same figures with the driver and the interstage in place.

@@ -89,7 +89,7 @@ def parse(log, folder=Path(".")):
     return values
 
 
-def run(deck: str, folder: Path, expect=(), kit=KIT, timeout_s=TIMEOUT_S) -> dict[str, float]:
+def run(deck: str, folder: Path, expect=(), kit=KIT, timeout_s=None) -> dict[str, float]:
     """Run one deck in batch mode in `folder` and return the values it printed.
 
     A value is returned from each output line of the form `name = number`: a deck
@@ -106,6 +106,7 @@ def run(deck: str, folder: Path, expect=(), kit=KIT, timeout_s=TIMEOUT_S) -> dic
     leaves out a name in `expect`.
     """
     folder = Path(folder)
+    timeout_s = TIMEOUT_S if timeout_s is None else timeout_s
     executable = shutil.which("ngspice")
     if executable is None:
         raise NgspiceError("ngspice not found on PATH")

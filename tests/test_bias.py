@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -75,11 +76,12 @@ def test_bias_cell_takes_the_driver_finger():
 
 
 def test_spec_bias_table(tmp_path):
-    text = (spec.Path("specs/pa35.toml").read_text())
+    text = spec.Path("specs/pa35.toml").read_text()
+    assert re.search(r"^clamp_units = \d+", text, re.M)
     path = tmp_path / "a.toml"
-    path.write_text(text.replace("clamp_units = 50", "clamp_units = 50.5"))
+    path.write_text(re.sub(r"^clamp_units = \d+", "clamp_units = 50.5", text, flags=re.M))
     with pytest.raises(spec.SpecError, match="bias.clamp_units must be a whole number"):
         spec.load(path)
-    path.write_text(text.replace("clamp_units = 50", "clamp_unit = 50"))
+    path.write_text(re.sub(r"^clamp_units = \d+", "clamp_unit = 50", text, flags=re.M))
     with pytest.raises(spec.SpecError, match="unknown key clamp_unit"):
         spec.load(path)
