@@ -1,12 +1,11 @@
 """Bias bench of PA35: the load copies of the driver and the switch, and the post step of the operating point."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from . import corners as corner_table, ngspice
+from . import corners as corner_table, ngspice, post
 from .driver import rename_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -171,18 +170,7 @@ def main(argv=None):
         print(USAGE, file=sys.stderr)
         return 2
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("biasbench: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(folder)
-    except BiasBenchError as error:
-        print(f"biasbench: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("biasbench", BiasBenchError, figures)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Post steps of the driver benches: the worst S11 of the band, and the drain's harmonics over whole periods."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import corners as corner_table, ngspice
+from . import corners as corner_table, ngspice, post, wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 SP_BENCH = ROOT / "benches" / "driver_sp.sp"
@@ -77,17 +76,8 @@ def table(path, columns) -> dict[str, np.ndarray]:
     missing = [name for name in columns if name not in names]
     if missing:
         raise DriverBenchError(f"{path}: columns missing: {', '.join(missing)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise DriverBenchError(f"{path}, line {number}: {len(fields)} fields under {len(names)} names")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise DriverBenchError(f"{path}, line {number}: not a number: {' '.join(fields)}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DriverBenchError(f"{path}: a value is not finite")
+    data = wrdata.rows(path, enumerate(lines[1:], start=2), len(names), DriverBenchError,
+                       "{found} fields under {width} names")
     return {name: data[:, names.index(name)] for name in columns}
 
 
@@ -265,19 +255,8 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in ("sp", "tx"):
         print("usage: python3 -m lipwend.driverbench sp|tx", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("driverbench: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        log = read_log(Path(folder) / RUN_LOG)
-        result = sp_figures(folder, log) if argv[0] == "sp" else tx_figures(folder, log)
-    except DriverBenchError as error:
-        print(f"driverbench: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    step = sp_figures if argv[0] == "sp" else tx_figures
+    return post.run("driverbench", DriverBenchError, lambda folder: step(folder, read_log(Path(folder) / RUN_LOG)))
 
 
 if __name__ == "__main__":

@@ -96,8 +96,12 @@ def schematic_ports(text: str, cell_name: str) -> list:
     raise ExtractError(f"the schematic holds no .subckt {cell_name}")
 
 
-def label_nets(layout: db.Layout, cell: db.Cell, points: dict) -> dict:
-    """Name of the labelled net under each (layer name, db.Point); None where the net has no label."""
+def label_nets(layout: db.Layout, cell: db.Cell, points: dict, poly=False) -> dict:
+    """Name of the labelled net under each (layer name, db.Point); None where the net has no label.
+
+    With poly the gate poly and the contacts join the metal stack. The poly is taken without SalBlock and the
+    active is left out, so that every rppd head and every diffusion strip stays a net of its own.
+    """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
     for name in STACK:
@@ -109,6 +113,15 @@ def label_nets(layout: db.Layout, cell: db.Cell, points: dict) -> dict:
     for below, cut, above in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
         l2n.connect(layers[below], layers[cut])
         l2n.connect(layers[cut], layers[above])
+
+    if poly:
+        layers["GatPoly"] = (l2n.make_layer(layout.layer(*LAYERS["GatPoly"]))
+                             - l2n.make_layer(layout.layer(*LAYERS["SalBlock"])))
+        l2n.register(layers["GatPoly"], "GatPoly")
+        layers["Cont"] = l2n.make_layer(layout.layer(*LAYERS["Cont"]), "Cont")
+        l2n.connect(layers["GatPoly"])
+        l2n.connect(layers["GatPoly"], layers["Cont"])
+        l2n.connect(layers["Cont"], layers["Metal1"])
     l2n.extract_netlist()
 
     names = {}

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import wrdata
+
 # The gate levels are held absolutely. The driver gate's mean tends to 0 V behind its rppd, so a relative
 # window on it (or on the bias resistor's current) would compare numerical noise.
 TOLERANCES = {"switch_gate": 5e-3, "driver_gate": 2e-3, "pout_db": 0.05}
@@ -214,17 +216,7 @@ def read_wrdata(path, names, single_scale=None) -> dict:
         raise SettleError(f"{path}: no data rows")
 
     width = len(lines[0][1])
-    rows = []
-    for number, fields in lines:
-        if len(fields) != width:
-            raise SettleError(f"{path}, line {number}: {len(fields)} columns where the first row has {width}")
-        try:
-            rows.append([float(text) for text in fields])
-        except ValueError:
-            raise SettleError(f"{path}, line {number}: not a number in {' '.join(fields)!r}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SettleError(f"{path}: a value is NaN or infinite")
+    data = wrdata.rows(path, lines, width, SettleError, "{found} columns where the first row has {width}")
 
     if header is not None:
         if len(header) != width:

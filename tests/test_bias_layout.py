@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lipwend import cells, cli
+from lipwend import cells, cli, ownextract
 from lipwend.layout import bias, mos, tech
 from lipwend.layout.mirror import DUMMY
 
@@ -14,8 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "bias" / "representative.py"
 PINS = {"IBIAS": "TopMetal1", "VB": "TopMetal1", "G": "TopMetal2", "VDD": "TopMetal2", "VSS": "Metal5"}
 PROBES = {"X": "Metal2", "VC": "Metal1"}
-STACK = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 
 def load_case():
@@ -50,30 +48,6 @@ def texts(layout, top):
     return found
 
 
-def probe(layout, top, points):
-    """Labelled net under each (layer, point), poly and contacts included; the active and the resistor bodies
-    are left out, so that every diffusion strip and every rppd head stays a net of its own."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in STACK[1:]}
-    layers["GatPoly"] = (l2n.make_layer(layout.layer(*tech.LAYERS["GatPoly"]))
-                         - l2n.make_layer(layout.layer(*tech.LAYERS["SalBlock"])))
-    l2n.register(layers["GatPoly"], "GatPoly")
-    for name in STACK[0::2]:
-        l2n.connect(layers[name])
-        if f"{name}.text" in tech.LAYERS:
-            text = l2n.make_text_layer(layout.layer(*tech.LAYERS[f"{name}.text"]), f"{name}.text")
-            l2n.connect(layers[name], text)
-    for below, cut, above in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
-        l2n.connect(layers[below], layers[cut])
-        l2n.connect(layers[cut], layers[above])
-    l2n.extract_netlist()
-    names = {}
-    for key, (layer, point) in points.items():
-        net = l2n.probe_net(layers[layer], point)
-        names[key] = net.name if net is not None else None
-    return names
-
-
 # PORTS AND LABELS
 def test_every_port_has_a_pin_on_its_metal_and_every_probe_a_label(drawn):
     layout, top, _ = drawn
@@ -91,7 +65,7 @@ def test_every_port_has_a_pin_on_its_metal_and_every_probe_a_label(drawn):
 def test_labels_name_the_nets_they_sit_on(drawn):
     layout, top, _ = drawn
     points = {name: (layer, db.Point(text.x, text.y)) for name, ((layer, text),) in texts(layout, top).items()}
-    assert probe(layout, top, points) == {name: name for name in points}
+    assert ownextract.label_nets(layout, top, points, poly=True) == {name: name for name in points}
 
 
 def test_units_on_their_nets(drawn):
@@ -105,7 +79,7 @@ def test_units_on_their_nets(drawn):
             gate = next(box for box in report.gates[label] if unit.contains(box.center()))
             points[label, index, "gate"] = ("GatPoly", gate.center())
             points[label, index, "drain"] = ("Metal1", db.Point(middle.x, unit.top - 100))
-    names = probe(layout, top, points)
+    names = ownextract.label_nets(layout, top, points, poly=True)
     for (label, _, terminal), net in names.items():
         assert net == wanted[label][terminal == "drain"], (label, terminal)
 
@@ -206,7 +180,7 @@ def test_clamp_plates_between_vc_and_vss(drawn):
     for index, mim in enumerate(region(layout, top, "MIM").each()):
         points[index, "top"] = ("TopMetal1", mim.bbox().center())
         points[index, "bottom"] = ("Metal5", mim.bbox().center())
-    names = probe(layout, top, points)
+    names = ownextract.label_nets(layout, top, points, poly=True)
     assert len(names) == 4
     for (_, plate), net in names.items():
         assert net == {"top": "VC", "bottom": "VSS"}[plate], plate

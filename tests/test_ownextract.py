@@ -173,6 +173,31 @@ def test_missing_gds_fails(tmp_path):
         extract_cell(tmp_path / "none.gds", "pa35_output", SCHEMATIC, tmp_path / "out", TYPICAL)
 
 
+# LABEL TRACING THROUGH POLY
+def poly_resistor():
+    """A poly strip whose middle is under SalBlock, a contacted head at each end on Metal1 A and B."""
+    layout = tech.new_layout()
+    top = layout.create_cell("rppd")
+
+    def draw(name, box):
+        top.shapes(layout.layer(*tech.LAYERS[name])).insert(box)
+
+    draw("GatPoly", db.Box(0, 0, 10000, 500))
+    draw("SalBlock", db.Box(2000, -200, 8000, 700))
+    for name, left in (("A", 0), ("B", 9500)):
+        draw("Cont", db.Box(left + 170, 170, left + 330, 330))
+        draw("Metal1", db.Box(left, 0, left + 500, 500))
+        top.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).insert(db.Text(name, db.Trans(left + 250, 250)))
+    return layout, top
+
+
+def test_poly_heads_apart_under_salblock():
+    layout, top = poly_resistor()
+    points = {"left": ("GatPoly", db.Point(1000, 250)), "right": ("GatPoly", db.Point(9000, 250)),
+              "body": ("Metal1", db.Point(5000, 250))}
+    assert ownextract.label_nets(layout, top, points, poly=True) == {"left": "A", "right": "B", "body": None}
+
+
 # DRAWN UNLIKE THE SCHEMATIC
 def test_drawn_unlike_schematic_reported(tmp_path):
     result = pair(tmp_path, 320, turns=4)
