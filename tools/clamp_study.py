@@ -73,7 +73,7 @@ def main(argv=None):
     variants = [(int(units), cascode) for units in args.units.split(",") for cascode in cascodes]
     for units, cascode in variants:
         cell = dataclasses.replace(sized, clamp_units=units, cascode_fingers=cascode)
-        label = f"{units}" if cascode == sized.cascode_fingers else f"{units}k{cascode}"
+        label = f"{units}k{cascode}"
         for corner in corner_list:
             folder = root / f"{label}_{corner.name}"
             jobs.append((f"{label} {corner.name} tone", clampstudy.tone_deck(corner, ROOT, cell, drive, schedule),
@@ -99,7 +99,7 @@ def main(argv=None):
     keys = ("pout_dbm", "supply_ma", "gate_low_v", "gate_high_v", "gate_mean_v", "x_peak_v", "vgd_peak_v", "settle_periods",
             "down_periods", "down_tau_s", "up_periods", "off_peak_ma", "off_periods", "off_end_ma", "floor_v",
             "tracking")
-    print("| units | corner | " + " | ".join(keys) + " |")
+    print("| units k cascode | corner | " + " | ".join(keys) + " |")
     for row in rows:
         cells = [_cell(key, row[key], schedule) for key in keys]
         print(f"| {row['units']} | {row['corner']} | " + " | ".join(cells) + " |")
