@@ -27,18 +27,18 @@ Findings of the design review
 Cases of the second review (issue 7)
 ------------------------------------
 
-1. The IBIAS pin must sit at 1.25 V or more to set the switch gate bias, which the 0.7 V supply cannot give. The switch gate is now DC-restored by the clamp of pa35_bias, and the mirror biases only the driver and the clamp, so IBIAS sits at 0.235 to 0.480 V over the five corners (doc/pa35_bias.rst). The bias bench drives IBIAS from an sg13_lv_pmos mirror on VDD, which delivers 8.30 uA of the 8.44 uA set at ss_cold, and row bias_ibias_v holds the pin at or under 0.5 V at five corners and in 40 samples at tt and at ss_cold (signoff run of commit d87fcf6). PAE counting the IBIAS power waits for the tx bench.
+1. The IBIAS pin must sit at 1.25 V or more to set the switch gate bias, which the 0.7 V supply cannot give. The switch gate is now DC-restored by the clamp of pa35_bias, and the mirror biases only the driver and the clamp, so IBIAS sits at 0.235 to 0.480 V over the five corners (doc/pa35_bias.rst). The bias bench drives IBIAS from an sg13_lv_pmos mirror on VDD, which delivers 8.30 uA of the 8.44 uA set at ss_cold, and row bias_ibias_v holds the pin at or under 0.5 V at five corners and in 40 samples at tt and at ss_cold (signoff run of commit b7ab531). PAE counting the IBIAS power waits for the tx bench.
 2. RF routes of 100 to 200 um carry 0.1 to 0.2 nH that no netlist holds. Not built yet: the router must report series L and R of each RF route and its return, for the sizing simulations and the extracted netlist.
 3. The spiral loss model had no current crowding, and no independent check of R at f0. Crowding is now in lipwend.spiral and models/spiral.lib, with Kuhn and Ibrahim's critical frequency as its scale and a form fitted to our multi-filament solution (lipwend.filaments), because their square law gave 4 times the filaments' R at 14 GHz. tests/test_filaments.py holds the model within 15 % of the filaments at 3.5 and 14 GHz on the two coils of the optimiser's design, which the fit did not see (5.7 % at most), and on two fitted ones, and tests/test_spiral.py solves the form by hand at one coil (doc/spiral_model.rst). The case was right: with crowding no output coil of 12 um or less reaches Q 12 at ss_hot, and the coils that do made pa35_output 94 % larger.
 4. Forced start voltages on bias nodes hide bias errors. The tx bench is not built yet. Its settle detector is (lipwend.settle, tests/test_settle.py): it accepts a run only when the switch gate's and the driver gate's mean levels and the output power have settled over two windows, each at least as long as the slowest time constant of the clamp study. The bias resistor's current is not used (finding E4). The clamp study itself starts every run from the operating point with no .ic.
-5. With no RF the switch at the 1.25 V gate bias conducts. Confirmed on the schematic by the switch bench (signoff run of commit 0359558, 28 mA at the least and 64 mA at ff_cold) and on the extracted cell (signoff run of commit 0bb059d, 27 mA at ss_hot and 62 mA at ff_cold, 800 um), against the main stage's budget of 16 mA. The 520 um cell of commit b95a213 draws 17.8 mA at ss_hot and 40.7 mA at ff_cold. The 560 um cell draws 19.1 mA at ss_hot and 43.8 mA at ff_cold (signoff run of commit f1b021c). The clamp of pa35_bias replaces that bias. Row switch_idle_ma now runs on the bias bench with its 16 mA limit, with no RF and the gate on the clamp: 4.0e-5 mA at ff_hot at most over five corners and 40 samples (signoff run of commit d87fcf6).
+5. With no RF the switch at the 1.25 V gate bias conducts. Confirmed on the schematic by the switch bench (signoff run of commit 0359558, 28 mA at the least and 64 mA at ff_cold) and on the extracted cell (signoff run of commit 0bb059d, 27 mA at ss_hot and 62 mA at ff_cold, 800 um), against the main stage's budget of 16 mA. The 520 um cell of commit b95a213 draws 17.8 mA at ss_hot and 40.7 mA at ff_cold. The 560 um cell draws 19.1 mA at ss_hot and 43.8 mA at ff_cold (signoff run of commit f1b021c). The clamp of pa35_bias replaces that bias. Row switch_idle_ma now runs on the bias bench with its 16 mA limit, with no RF and the gate on the clamp: 4.0e-5 mA at ff_hot at most over five corners and 40 samples (signoff run of commit b7ab531).
 
 Findings of the review of the gate-bias change
 ----------------------------------------------
 
-B1. A thin-oxide clamp on the switch gate would see the gate's swing as Vds. The clamp's thin-oxide units sit under a 240 um sg13_hv_nmos cascode with its gate on VDD. In the clamp study the thin-oxide drain X peaks at 0.07 to 0.30 V over the five corners while the gate rises to 1.91 to 2.09 V (doc/pa35_bias.rst, Clamp study). vds_peak_driver_v of the tx bench, which must take the largest Vds of every sg13_lv_nmos, is not built yet.
+B1. A thin-oxide clamp on the switch gate would see the gate's swing as Vds. The clamp's thin-oxide units sit under a 480 um sg13_hv_nmos cascode with its gate on VDD. In the clamp study the thin-oxide drain X peaks at 0.11 to 0.37 V over the five corners while the gate rises to 1.91 to 2.06 V (doc/pa35_bias.rst, Clamp study). vds_peak_driver_v of the tx bench, which must take the largest Vds of every sg13_lv_nmos, is not built yet.
 
-B2. The gate level falls only at the clamp's bleed. The clamp study measures the recovery from a step of -7 dB in drive, the switch current after RF stops and the gate level under a two-tone drive 35 MHz wide, for four clamp widths at five corners (doc/pa35_bias.rst, Clamp study). At the chosen 800 um the step back down recovers in 79 to 429 periods, the switch draws up to 11.2 mA after RF stops and still 1.16 mA 300 periods later at ss_cold, and the gate's mean level swings through 13 to 53 % of the two-tone envelope. The finding stands. With the gate at 0.8 V the clamp bleeds 97 to 236 uA at four corners but 12 uA at ss_cold, where the cascode at -40 C sets the current, and following the envelope would need about 1 mA. The crossing runs of the tx bench are not built.
+B2. The gate level falls only at the clamp's bleed. The clamp study measures the recovery from a step of -7 dB in drive, the switch current after RF stops and the gate level under a two-tone drive 35 MHz wide, for four clamp widths at five corners (doc/pa35_bias.rst, Clamp study). With the chosen 800 um clamp under 480 um of cascode the step down recovers in 73 to 339 periods, the switch draws up to 11.5 mA after RF stops and stays above 1 mA for 159 periods at ss_cold, and the gate's mean level swings through 15 to 56 % of the two-tone envelope. The finding stands. With the gate at 0.8 V the clamp bleeds 97 to 236 uA at four corners but 12 uA at ss_cold with 240 um of cascode, where the cascode at -40 C sets the current, and following the envelope would need about 1 mA. The crossing runs of the tx bench are not built.
 
 B3. A reference diode sized at tt would sit near 0.59 V at ss_cold. ``lipwend bias`` sweeps the drawn reference at all five corners and takes the greatest density that holds IBIAS at 0.48 V, which binds at ss_cold (tests/test_bias.py holds the choice against hand-interpolated sweeps, with the binding corner in either order). The bias bench drives IBIAS from a PMOS mirror and measures 0.480 V at ss_cold and 0.474 to 0.483 V over 40 samples there, under row bias_ibias_v's 0.5 V.
 
@@ -49,4 +49,4 @@ B5. The switch's peak Vgd is the drain peak plus the depth of the gate's negativ
 Finding of the review of the work items
 ---------------------------------------
 
-E4. The mean current of the driver's rppd bias resistor tends to zero, so a relative window on it compares numerical noise, and five-period windows admit drift. lipwend.settle tests the driver gate's mean level against an absolute 2 mV, and refuses windows shorter than the least window it is given. tests/test_settle.py holds a level that decays to zero, which settles on the absolute bound, and a drift of 0.3 mV a period, which 5-period windows would pass and 50-period windows refuse. The clamp study puts the gate level's slowest time constant at 55.4 ns (194 periods, ss_cold), so the tx bench's windows must be 200 periods or more.
+E4. The mean current of the driver's rppd bias resistor tends to zero, so a relative window on it compares numerical noise, and five-period windows admit drift. lipwend.settle tests the driver gate's mean level against an absolute 2 mV, and refuses windows shorter than the least window it is given. tests/test_settle.py holds a level that decays to zero, which settles on the absolute bound, and a drift of 0.3 mV a period, which 5-period windows would pass and 50-period windows refuse. The clamp study puts the gate level's slowest time constant at 47.1 ns (165 periods, ss_cold), so the tx bench's windows must be 170 periods or more.

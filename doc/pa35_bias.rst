@@ -5,7 +5,7 @@ pa35_bias holds the bias of PA35: a common-centroid sg13_lv_nmos mirror that tak
 
 With no RF, G sits at VSS through the clamp and the switch draws only leakage. With RF, the clamp conducts hard only when G falls below VSS, so the gate's negative peak sits a few hundred millivolts under VSS and the mean gate level follows the drive. While G is high, the clamp sinks its mirrored current, which is the bleed that lets the gate level fall when the drive falls.
 
-``lipwend bias`` (lipwend.bias, run by ``make size`` after the driver) sizes the cell into design/pa35/bias.toml, design/pa35/pa35_bias.spice and the bench load design/pa35/bias_load.spice, and writes bias_iset and bias_ratio into bench_params.spice. lipwend.layout.bias draws it with the mirror of lipwend.layout.mirror into build/gds/pa35_bias.gds. The cell measures 7,501 um2 (signoff figure pa35_bias.area_um2, signoff run of commit d87fcf6).
+``lipwend bias`` (lipwend.bias, run by ``make size`` after the driver) sizes the cell into design/pa35/bias.toml, design/pa35/pa35_bias.spice and the bench load design/pa35/bias_load.spice, and writes bias_iset and bias_ratio into bench_params.spice. lipwend.layout.bias draws it with the mirror of lipwend.layout.mirror into build/gds/pa35_bias.gds. The cell measures 9,416 um2 (signoff figure pa35_bias.area_um2, signoff run of commit b7ab531).
 
 Ports
 -----
@@ -32,7 +32,7 @@ Instance    Device        Nets          Drawn                                   
 ==========  ============  ============  =============================================  ======================
 XR1-6       sg13_lv_nmos  IBIAS IBIAS   6 units of 2 fingers of 2 um, L 0.13 um        24 um
 XC1-200     sg13_lv_nmos  X VC          200 units of 2 fingers of 2 um, L 0.13 um      800 um
-XK1-48      sg13_hv_nmos  G VDD X       48 fingers of 5 um, L 0.45 um                  240 um
+XK1-96      sg13_hv_nmos  G VDD X       96 fingers of 5 um, L 0.45 um                  480 um
 XRB         rppd          IBIAS VB      w 1 um, l 20 um                                5.21 kohm
 XRC         rppd          IBIAS VC      w 1 um, l 20 um                                5.21 kohm
 XCC1-4      cap_cmim      VC VSS        4 plates of 18.2 um                            2.00 pF
@@ -52,7 +52,7 @@ Bias bench
 
 benches/bias.sp runs an operating point with no RF: pa35_bias with the driver and the switch as schematic copies (bias_load.spice), the driver's RFIN on 50 ohm through 100 nF, and IBIAS from an sg13_lv_pmos 1:1 mirror on VDD fed by bias_iset, so that a pin voltage that starves the PMOS shows as lost current. lipwend.biasbench prints the figures.
 
-Signoff run of commit d87fcf6, on Magic's extraction of pa35_bias:
+Signoff run of commit b7ab531, on Magic's extraction of pa35_bias:
 
 =======================  =======  =======  =======  =======  =======  ===========
 Figure                   tt       ss_hot   ff_cold  ss_cold  ff_hot   Limit
@@ -65,7 +65,7 @@ switch idle (mA)         2e-8     2.4e-6   4e-10    1e-11    4.0e-5   16 max
 VDD idle (mA)            0.0607   0.0587   0.0644   0.0485   0.0772   3 max
 =======================  =======  =======  =======  =======  =======  ===========
 
-The 40 fixed-seed mismatch samples at tt give IBIAS 0.366 to 0.376 V, driver quiescent current and VDD idle current 53.0 to 69.6 uA, and mirror error +40.1 to +84.0 % (sigma 10.4 %). At ss_cold the pin runs from 0.474 to 0.483 V. The rows bias_ibias_v, switch_idle_ma and bias_vdd_idle_ma are met at all five corners and in every sample. switch_idle_ma moved here from the switch bench with its 16 mA limit. With the clamp the switch gate sits 1 to 6 nV above VSS.
+The 40 fixed-seed mismatch samples at tt give IBIAS 0.367 to 0.376 V, driver quiescent current and VDD idle current 53.8 to 68.0 uA, and mirror error +42.0 to +79.4 % (sigma 9.4 %). At ss_cold the pin runs from 0.474 to 0.483 V. The rows bias_ibias_v, switch_idle_ma and bias_vdd_idle_ma are met at all five corners and in every sample. switch_idle_ma moved here from the switch bench with its 16 mA limit. With the clamp the switch gate sits 1 to 6 nV above VSS.
 
 The mirror error is systematic. The reference diode sits at Vds = Vgs (0.24 to 0.48 V) while the driver sits at VDD, and at L 0.13 um the drain-induced barrier lowering raises the driver's current by 1.3 to 2.0 times. The error has no row, because neither the specification nor the plan gives a limit for it, and the driver's quiescent current of 49 to 77 uA stays far under the 3 mA idle budget.
 
@@ -81,22 +81,22 @@ The single-tone run holds -3 dBm for 200 periods, steps down 7 dB to -10 dBm for
 - RF off: the largest per-period supply current after RF stops (the switch's current, with the feed coil's ringing), and the periods until it stays under 1 mA,
 - two-tone: the highest per-period negative peak over the last beat (floor) and the swing of the per-period mean level against the single tone's mean level, which an ideal follower would swing through in full (tracking 1).
 
-Run: ``tools/clamp_study.py --units 50,100,200,400 --workers 6`` at commit 0b07059, tables printed with ``--reuse`` at commit CURRENT. The chosen clamp, 200 units (800 um):
+Runs: ``tools/clamp_study.py --units 50,100,200,400 --workers 6`` at commit 0b07059 (cascode 48 fingers), the same with ``--units 200 --cascode 96,192 --corner tt --corner ss_cold`` on the tree that became commit 211ec2b, and ``--units 200 --cascode 96`` at commit b7ab531. doc/clamp_study.md holds every run's row, printed with ``--reuse --table`` at commit 8853970. The chosen clamp, 200 units (800 um) under 96 cascode fingers (480 um):
 
-=======  ======  =====  =====  =====  =====  =====  ======  ======  =======  ======  =======  =====  ========
-Corner   Pout    Gate   Gate   Gate   X      Vgd    Settle  Down    Tau      Up      RF off   Floor  Tracking
-         dBm     low V  high   mean   peak   peak   per.    per.    ns       per.    mA/per.  V
-=======  ======  =====  =====  =====  =====  =====  ======  ======  =======  ======  =======  =====  ========
-tt       7.35    -0.43  2.01   0.81   0.17   2.09   40      137     17.7     36      9.3/44   0.61   0.31
-ss_hot   5.41    -0.38  2.07   0.86   0.09   1.89   67      195     24.6     65      7.3/64   0.68   0.24
-ff_cold  9.12    -0.48  1.93   0.75   0.30   2.27   32      90      11.1     26      11.2/26  0.49   0.43
-ss_cold  6.49    -0.39  2.09   0.87   0.07   2.04   58      429     55.4     56      7.2/>300 0.78   0.13
-ff_hot   7.85    -0.48  1.91   0.73   0.29   2.12   37      79      8.9      36      10.7/25  0.40   0.53
-=======  ======  =====  =====  =====  =====  =====  ======  ======  =======  ======  =======  =====  ========
+=======  ======  =====  =====  =====  =====  =====  ======  ======  =======  ======  ========  =====  ========
+Corner   Pout    Gate   Gate   Gate   X      Vgd    Settle  Down    Tau      Up      RF off    Floor  Tracking
+         dBm     low V  high   mean   peak   peak   per.    per.    ns       per.    mA/per.   V
+=======  ======  =====  =====  =====  =====  =====  ======  ======  =======  ======  ========  =====  ========
+tt       7.32    -0.40  1.99   0.81   0.22   2.07   32      126     16.6     28      8.8/40    0.60   0.34
+ss_hot   5.31    -0.37  2.04   0.85   0.13   1.87   48      160     20.3     47      6.7/47    0.65   0.29
+ff_cold  9.15    -0.44  1.93   0.76   0.36   2.25   32      88      11.1     23      11.5/32   0.49   0.45
+ss_cold  6.42    -0.38  2.06   0.86   0.11   2.03   42      339     47.1     41      6.2/159   0.76   0.15
+ff_hot   7.88    -0.44  1.91   0.74   0.37   2.09   36      73      8.3      27      11.0/27   0.39   0.56
+=======  ======  =====  =====  =====  =====  =====  ======  ======  =======  ======  ========  =====  ========
 
-At ss_cold the supply still draws 1.16 mA 300 periods after RF stops. As a second method for the power, the time average of v(RFOUT) squared over 50 ohm in the same 10 periods gives 7.353 dBm at tt against the DFT's 7.349 dBm, the harmonics making the difference.
+As a second method for the power, the time average of v(RFOUT) squared over 50 ohm in the same 10 periods gives 7.353 dBm at tt (200 units, 48 cascode fingers) against the DFT's 7.349 dBm, the harmonics making the difference.
 
-The width sets the trade, worst corner of each figure:
+The clamp's width sets the trade, with 48 cascode fingers, worst corner of each figure:
 
 =====  =============  ==========  ==========  ============  ==========  ==============
 Units  Pout ss_hot    Gate low    X peak      Slowest tau   RF off tt   Tracking
@@ -110,11 +110,22 @@ Units  Pout ss_hot    Gate low    X peak      Slowest tau   RF off tt   Tracking
 
 A wider clamp bleeds more, so the gate level falls faster after a step or when RF stops, and follows the two-tone envelope more closely. The same bleed must be returned by a deeper negative peak, which lowers the gate's high level and costs Pout. We take 200 units: against 50 they cost 0.17 dB at ss_hot, cut the slowest time constant from 88 to 55 ns and the tail after RF stops at tt from 236 to 44 periods, and hold the negative peak within -0.48 V. 400 units gain 18 ns on the slowest time constant for 0.09 dB more and a peak at -0.56 V.
 
-The reference density is not free. B3 holds it at 0.35 uA/um, so the bleed can only grow with the clamp's width, and at ss_cold the clamp units also sit at the lowest Vds, where the drain-induced barrier lowering gives least. The cascode was held at 240 um. A first set of runs at tt before the sizing (not committed) showed that 80, 240 and 480 um of cascode move the negative peak by under 10 mV, and that without the MIM on VC the clamp's gate is kicked by +-90 mV at f0, which deepened the negative peak by about 60 mV.
+The reference density is not free. B3 holds it at 0.35 uA/um, so the bleed can only grow with the clamp's width. At ss_cold the cascode, whose gate is on VDD, sits deep under its threshold at -40 C and holds X within 3 mV of VSS, so the clamp units barely conduct. With the gate held at 0.8 V the clamp path sinks 97 to 236 uA at the other corners but 12 uA at ss_cold (operating point, 48 fingers), 21 uA with 96 fingers and 36 uA with 192. The cascode's width therefore sets the slowest figures:
 
-- B1. The thin-oxide drain X peaks at 0.07 to 0.30 V over the five corners, against the 1.6 V rating, while the gate swings to 2.1 V.
-- B2. None of the widths lets the gate follow the two-tone envelope: at 200 units the mean level swings through 13 to 53 % of what an ideal follower would, and the gate's floor stays 0.40 to 0.78 V above VSS at the envelope's null, where the switch then conducts. The step back down from -3 dBm recovers in 79 to 429 periods. Following the envelope would need about 1 mA of bleed (9.7 pF through 0.8 V in a quarter beat), 30 times the clamp's, and that drive power is not in the budget.
-- Settling. From the operating point the gate level settles in 32 to 67 periods. The slowest time constant is 55.4 ns (194 periods) at ss_cold, so the tx bench's settle windows must be at least 200 periods (57.1 ns) each.
+========  ===========  ===========  ===========  ============  ==============
+Cascode   Pout tt      Pout ss_hot  Pout ss_cold Tau ss_cold   RF off ss_cold
+fingers   dBm          dBm          dBm          ns            periods
+========  ===========  ===========  ===========  ============  ==============
+48        7.35         5.41         6.49         55.4          > 300 (1.16 mA)
+96        7.32         5.31         6.42         47.1          159
+192       7.20         not run      6.29         45.7          73
+========  ===========  ===========  ===========  ============  ==============
+
+We take 96 fingers (480 um): the tail at ss_cold falls from more than 300 periods to 159 for 0.1 dB at ss_hot, where a wider cascode's drain adds load to the gate. Without the MIM on VC the clamp's gate is kicked by +-90 mV at f0, which deepened the negative peak by about 60 mV (a first set of runs at tt before the sizing, at a reference density of 0.7 uA/um, not committed).
+
+- B1. The thin-oxide drain X peaks at 0.11 to 0.37 V over the five corners, against the 1.6 V rating, while the gate rises to 1.91 to 2.06 V.
+- B2. No width lets the gate follow the two-tone envelope. With the chosen clamp the mean level swings through 15 to 56 % of what an ideal follower would, and the gate's floor stays 0.39 to 0.76 V above VSS at the envelope's null, where the switch then conducts. The step down to -10 dBm recovers in 73 to 339 periods. Following the envelope would need about 1 mA of bleed (about 10 pF of C6 and gate through 0.8 V in a quarter beat of 7 ns), several times the clamp's 0.1 to 0.24 mA, and that drive power is not in the budget.
+- Settling. From the operating point the gate level settles in 32 to 48 periods. The slowest time constant is 47.1 ns (165 periods) at ss_cold, so the tx bench's settle windows must be at least 170 periods (48.6 ns) each.
 
 Settle detector
 ---------------
@@ -124,8 +135,8 @@ lipwend.settle is the detector that the tx bench will use. It accepts a run only
 Open points
 -----------
 
-- The gate does not follow the two-tone envelope and recovers slowly from a step down (finding B2). The bleed is the reference density times the clamp's width, and B3 holds the density. At ss_cold the cascode, with its gate on VDD at -40 C, limits the bleed further. A bleed that follows a 35 MHz envelope would cost about 1 mW of drive.
+- The gate does not follow the two-tone envelope and recovers slowly from a step down (finding B2). The bleed is the reference density times the clamp's width, and B3 holds the density. At ss_cold the cascode, with its gate on VDD at -40 C, limits the bleed further, and the switch still draws 1 mA 159 periods after RF stops. A bleed that follows a 35 MHz envelope would cost about 1 mW of drive.
 - The driver's gate sits at the pin voltage, 0.372 V at tt, while the driver was sized and is benched at 0.5 V on VB. At the mirror's bias its drive into the interstage falls to a third. The driver sizing should take the mirror's bias at each corner.
 - The interstage study, the driver's bench load (driver_load.spice) and the optimiser still hold the switch gate at a fixed 1.25 V through 10 kohm or drive it with a fixed sine. With the clamp the gate's mean level is 0.73 to 0.87 V at the sizing's drive, and it moves with the drive.
-- The tx bench's settle windows must be at least 200 periods (57.1 ns), which its CI time must allow.
+- The tx bench's settle windows must be at least 170 periods (48.6 ns), which its CI time must allow.
 - The clamp study runs the output stage at schematic level with an ideal IBIAS and an ideal sine drive. The tx bench of the macro will give the same figures with the driver and the interstage in place.
