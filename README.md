@@ -52,6 +52,7 @@ Measured one after another on this machine (8 cores) on the 560 um sizing of com
 | output | `lipwend output`, five corners with and without the K line | 48 s |
 | predistort | `lipwend predistort`, sweeps, solver, two-tone runs at tt | 4 min |
 | driver | `lipwend driver`, width ladder, match at five corners (commit 5df1e1c, 4 workers, other runs sharing the cores) | 48 s |
+| bias | `lipwend bias`, reference diode at five corners (commit 67cb675, 4 workers) | 1.2 s |
 
 Before the predistort step was added, `make pa35` as a whole took 1 min 54 s on a tree whose build/ was empty, the package install included. `make test` takes about 45 s after it.
 
