@@ -5,14 +5,13 @@ import re
 import sys
 from pathlib import Path
 
-from . import corners as corner_table, ngspice, post
+from . import ngspice, post
 from .driver import rename_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bias.sp"
 LOAD_INCLUDE = "$ROOT/design/pa35/bias_load.spice"
 LOAD_FILE = "bias_load.spice"
-SPIRAL_LIB = ROOT / "models" / "spiral.lib"
 
 DATA = "bias.data"
 COLUMNS = ("ibias_v", "ibias_a", "driver_a", "switch_a", "cell_a", "macro_a", "gate_v", "vb_v", "ratio")
@@ -135,15 +134,7 @@ def figures(folder) -> dict[str, float]:
 # signoff writes the corner, its parameters and the cells ahead of the deck; these runs do the same.
 
 def deck(corner, params: dict, includes, load, bench=BENCH) -> str:
-    lines = Path(bench).read_text().splitlines(keepends=True)
-    body = "".join(lines[1:])
-    if LOAD_INCLUDE not in body:
-        raise BiasBenchError(f"{bench}: no include of {LOAD_INCLUDE}")
-    head = corner_table.header(corner)
-    if params:
-        head += ".param " + " ".join(f"{key}={value:.12g}" for key, value in params.items()) + "\n"
-    head += "".join(f".include {Path(path).resolve()}\n" for path in (SPIRAL_LIB, *includes))
-    return lines[0] + head + body.replace(LOAD_INCLUDE, str(Path(load).resolve()))
+    return post.direct_deck(bench, corner, params, includes, load, LOAD_INCLUDE, BiasBenchError)
 
 
 def run(corner, folder, params: dict, includes, load, bench=BENCH) -> dict[str, float]:

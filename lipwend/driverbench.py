@@ -6,13 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners as corner_table, ngspice, post, wrdata
+from . import ngspice, post, wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 SP_BENCH = ROOT / "benches" / "driver_sp.sp"
 TX_BENCH = ROOT / "benches" / "driver_tx.sp"
 LOAD_INCLUDE = "$ROOT/design/pa35/driver_load.spice"
-SPIRAL_LIB = ROOT / "models" / "spiral.lib"
 
 SP_DATA = "driver_sp.data"
 TX_DATA = "driver_tx.data"
@@ -228,15 +227,7 @@ def tx_figures(folder, log: str) -> dict[str, float]:
 # these runs do the same with the files given.
 
 def deck(bench, corner, params: dict, includes, load) -> str:
-    lines = Path(bench).read_text().splitlines(keepends=True)
-    body = "".join(lines[1:])
-    if LOAD_INCLUDE not in body:
-        raise DriverBenchError(f"{bench}: no include of {LOAD_INCLUDE}")
-    head = corner_table.header(corner)
-    if params:
-        head += ".param " + " ".join(f"{key}={value:.12g}" for key, value in params.items()) + "\n"
-    head += "".join(f".include {Path(path).resolve()}\n" for path in (SPIRAL_LIB, *includes))
-    return lines[0] + head + body.replace(LOAD_INCLUDE, str(Path(load).resolve()))
+    return post.direct_deck(bench, corner, params, includes, load, LOAD_INCLUDE, DriverBenchError)
 
 
 def run(bench, corner, folder, params: dict, includes, load) -> dict[str, float]:
