@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 
 Both install the Python package first (`pip install -e '.[test]'`). `make pa35` rewrites design/pa35 from the specification, and CI fails if that changes a committed file.
 
-The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the driver delivers a tenth of the drive that the interstage needs, and some rows stand as 'tool:' rows. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
+The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the driver delivers a tenth of the drive that the interstage needs, and the planned faults' patches are not written. The eight stretch rows of the specification are printed as not measured until the tx, sp and twotone benches exist; they gate nothing, so they have no pending row. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
 
 ## Sizing another specification
 
