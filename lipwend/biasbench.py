@@ -11,7 +11,7 @@ from .driver import rename_cells
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bias.sp"
 LOAD_INCLUDE = "$ROOT/design/pa35/bias_load.spice"
-LOAD_FILE = "bias_load.spice"
+LOAD_FILE = "bias_load.spice"  # written by lipwend bias
 
 DATA = "bias.data"
 COLUMNS = ("ibias_v", "ibias_a", "driver_a", "switch_a", "cell_a", "macro_a", "gate_v", "vb_v", "ratio")
@@ -51,20 +51,6 @@ def bias_load(driver_text: str, switch_text: str) -> str:
         "",
     ]
     return "\n".join(lines)
-
-
-def write_load(folder) -> Path:
-    """bias_load.spice in folder, from the pa35_driver.spice and pa35_switch.spice there."""
-    folder = Path(folder)
-    texts = []
-    for name in LOADED_CELLS:
-        try:
-            texts.append((folder / f"{name}.spice").read_text())
-        except OSError as error:
-            raise BiasBenchError(f"the bias load needs {folder / name}.spice: {error.strerror}") from None
-    path = folder / LOAD_FILE
-    path.write_text(bias_load(*texts))
-    return path
 
 
 # DATA FILE
@@ -145,18 +131,11 @@ def run(corner, folder, params: dict, includes, load, bench=BENCH) -> dict[str, 
 
 # COMMAND LINE
 
-USAGE = "usage: python3 -m lipwend.biasbench post | load FOLDER"
+USAGE = "usage: python3 -m lipwend.biasbench post"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["load"] and len(argv) == 2:
-        try:
-            print(write_load(argv[1]))
-        except BiasBenchError as error:
-            print(f"biasbench: {error}", file=sys.stderr)
-            return 1
-        return 0
     if argv != ["post"]:
         print(USAGE, file=sys.stderr)
         return 2

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import settle
 from .cells import BiasCell, bias_netlist
 from .corners import Corner, header
 
@@ -134,21 +135,17 @@ LOAD_OHM = 50.0
 
 
 def read_data(path):
-    path = Path(path)
+    """Time and the columns of a run's wrdata file, written with wr_singlescale."""
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such data file") from None
-    except ValueError as error:
-        raise StudyError(f"{path}: not a table of numbers ({error})") from None
-    if table.shape[0] < 2 or table.shape[1] != 1 + len(COLUMNS):
-        raise StudyError(f"{path}: expected {1 + len(COLUMNS)} columns, got {table.shape[1]}")
-    if not np.all(np.isfinite(table)):
-        raise StudyError(f"{path}: holds a value that is not finite")
-    time = table[:, 0]
+        vectors = settle.read_wrdata(path, COLUMNS, single_scale=True)
+    except settle.SettleError as error:
+        raise StudyError(str(error)) from None
+    time = vectors[COLUMNS[0]][0]
+    if time.size < 2:
+        raise StudyError(f"{path}: fewer than two time points")
     if np.any(np.diff(time) <= 0):
         raise StudyError(f"{path}: time does not increase")
-    return time, {name: table[:, index + 1] for index, name in enumerate(COLUMNS)}
+    return time, {name: values for name, (_, values) in vectors.items()}
 
 
 @dataclass(frozen=True)
@@ -218,17 +215,15 @@ def time_constant(levels, start, stop, period_s):
 
 
 def fundamental_dbm(time, values, period_s, start, stop, load_ohm=LOAD_OHM, points=POINTS_PER_PERIOD):
-    """Power at the fundamental into load_ohm over whole periods start to stop, by a DFT on a uniform grid."""
+    """Power at the fundamental into load_ohm over whole periods start to stop."""
     if not 0 <= start < stop:
         raise StudyError(f"periods {start} to {stop} are no window")
     time = np.asarray(time, dtype=float)
-    grid = time[0] + (start * points + np.arange((stop - start) * points)) * (period_s / points)
-    if grid[-1] > time[-1]:
+    first = time[0] + start * period_s
+    last = time[0] + stop * period_s
+    if last - period_s / points > time[-1]:
         raise StudyError(f"the run ends before period {stop}")
-    sampled = np.interp(grid, time, np.asarray(values, dtype=float))
-    phase = 2 * math.pi * np.arange(sampled.size) / points
-    amplitude = 2 * abs(np.mean(sampled * np.exp(-1j * phase)))
-    power = amplitude ** 2 / (2 * load_ohm)
+    power = settle.fundamental_w(time, np.asarray(values, dtype=float), first, last, stop - start, load_ohm, points)
     if not power > 0:
         raise StudyError("no power at the fundamental")
     return float(10 * math.log10(power / 1e-3))

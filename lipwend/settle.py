@@ -97,6 +97,16 @@ def _widest_step(time, start, stop):
     return float(np.max(np.diff(time[first:last + 1])))
 
 
+def fundamental_w(time, values, start, stop, periods, load_ohm, points=POINTS_PER_PERIOD):
+    """Power at f0 into load_ohm from `periods` whole periods between start and stop, by the DFT bin at f0 of
+    the trace resampled onto a uniform grid."""
+    count = periods * points
+    grid = start + (stop - start) * np.arange(count) / count
+    sampled = np.interp(grid, time, values)
+    phasor = 2 * np.sum(sampled * np.exp(-2j * math.pi * periods * np.arange(count) / count)) / count
+    return abs(phasor) ** 2 / (2 * load_ohm)
+
+
 def _window(arrays, start, stop, periods, load_ohm):
     # Each window is resampled by linear interpolation onto a uniform grid of whole periods. The mean and
     # the fundamental are then the grid's average and its DFT bin at f0, exact for a periodic trace.
@@ -106,9 +116,7 @@ def _window(arrays, start, stop, periods, load_ohm):
     switch_gate = float(np.mean(np.interp(grid, time, arrays["switch_gate"])))
     driver_gate = float(np.mean(np.interp(grid, time, arrays["driver_gate"])))
 
-    rfout = np.interp(grid, time, arrays["rfout"])
-    phasor = 2 * np.sum(rfout * np.exp(-2j * math.pi * periods * np.arange(count) / count)) / count
-    power_w = abs(phasor) ** 2 / (2 * load_ohm)
+    power_w = fundamental_w(time, arrays["rfout"], start, stop, periods, load_ohm)
     if power_w <= 0 or 10 * math.log10(power_w / 1e-3) < FLOOR_DBM:
         level = f"{10 * math.log10(power_w / 1e-3):.1f} dBm" if power_w > 0 else "nothing"
         raise SettleError(f"rfout has no fundamental in the window {start:.6g} to {stop:.6g} s ({level}, "

@@ -54,9 +54,9 @@ class BiasDesign:
     pin_margin_v: float = 0.02
     unit_fingers: int = 2
     reference_units: int = 6
-    clamp_units: int = 50
-    rows: int = 2
-    cascode_fingers: int = 48
+    clamp_units: int = 200  # the clamp study's choice (doc/pa35_bias.rst)
+    rows: int = 4
+    cascode_fingers: int = 96
     cascode_finger_w_um: float = 5.0
     cascode_l_um: float = 0.45
     rppd_w_um: float = 1.0
@@ -213,8 +213,9 @@ def load(path) -> Spec:
             if bias_values[key] != int(bias_values[key]):
                 raise SpecError(f"{path}: bias.{key} must be a whole number, got {bias_values[key]:g}")
             bias_values[key] = int(bias_values[key])
-    if bias_values.get("clamp_c_pf", 0) < 0:
-        raise SpecError(f"{path}: bias.clamp_c_pf must not be negative")
+    for key in ("clamp_c_pf", "pin_margin_v"):
+        if bias_values.get(key, 0) < 0:
+            raise SpecError(f"{path}: bias.{key} must not be negative")
     bias = BiasDesign(**bias_values)
 
     # CONSISTENCY

@@ -67,12 +67,12 @@ def test_diode_deck_prints_every_density_after_the_runs():
 
 
 def test_bias_cell_takes_the_driver_finger():
-    cell = bias.bias_cell(spec.BiasDesign(), {"finger_w_um": 2, "l_um": 0.13, "w_um": 108})
+    cell = bias.bias_cell(spec.BiasDesign(clamp_units=50), {"finger_w_um": 2, "l_um": 0.13, "w_um": 108}, 20.0)
     assert cell.reference_w_um == 24 and cell.clamp_w_um == 200
     plates, side = cell.clamp_c
     assert plates >= 1 and plates * 1.5 * side ** 2 == pytest.approx(2000, rel=0.03)
     with pytest.raises(BiasError, match="l_um"):
-        bias.bias_cell(spec.BiasDesign(), {"finger_w_um": 2})
+        bias.bias_cell(spec.BiasDesign(), {"finger_w_um": 2}, 20.0)
 
 
 def test_spec_bias_table(tmp_path):
@@ -85,3 +85,26 @@ def test_spec_bias_table(tmp_path):
     path.write_text(re.sub(r"^clamp_units = \d+", "clamp_unit = 50", text, flags=re.M))
     with pytest.raises(spec.SpecError, match="unknown key clamp_unit"):
         spec.load(path)
+
+
+def test_missing_schematic_stops_the_step_before_any_run(tmp_path, monkeypatch):
+    out = tmp_path / "design"
+    out.mkdir()
+    for name in ("pa35_driver.spice", "bench_params.spice"):
+        (out / name).write_text("* stand-in\n")
+    driver = tmp_path / "driver.toml"
+    driver.write_text("[driver]\nfinger_w_um = 2\nl_um = 0.13\nw_um = 108\n")
+    monkeypatch.setattr(bias, "sweep", lambda *args, **kwargs: pytest.fail("the sweep ran on missing input"))
+    with pytest.raises(BiasError, match="pa35_switch.spice"):
+        bias.run(spec.load("specs/pa35.toml"), driver, "signoff/pa35.limits.toml", out, tmp_path / "runs")
+    assert sorted(path.name for path in out.iterdir()) == ["bench_params.spice", "pa35_driver.spice"]
+
+
+def test_negative_pin_margin_is_refused(tmp_path):
+    text = spec.Path("specs/pa35.toml").read_text()
+    path = tmp_path / "a.toml"
+    path.write_text(text.replace("[bias]\n", "[bias]\npin_margin_v = -0.01\n"))
+    with pytest.raises(spec.SpecError, match="bias.pin_margin_v must not be negative"):
+        spec.load(path)
+    path.write_text(text.replace("[bias]\n", "[bias]\npin_margin_v = 0.0\n"))
+    assert spec.load(path).bias.pin_margin_v == 0.0

@@ -1,10 +1,11 @@
-import importlib.util
 import re
 from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from conftest import load_case
 
 from lipwend import cells, cli, ownextract
 from lipwend.layout import bias, mos, tech
@@ -16,16 +17,9 @@ PINS = {"IBIAS": "TopMetal1", "VB": "TopMetal1", "G": "TopMetal2", "VDD": "TopMe
 PROBES = {"X": "Metal2", "VC": "Metal1"}
 
 
-def load_case():
-    spec = importlib.util.spec_from_file_location("representative", CASE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def cell():
-    return load_case().representative()
+    return load_case(CASE).representative()
 
 
 @pytest.fixture(scope="module")
@@ -210,7 +204,7 @@ def test_clamp_rows_give_the_least_cell(frame, columns):
 
 # LOADER
 def table(cell):
-    return load_case().table(cell)
+    return load_case(CASE).table(cell)
 
 
 def test_loader_gives_the_cell_back(cell):
@@ -253,7 +247,7 @@ def test_loader_refuses_a_missing_table():
 
 # LIPWEND DRAW
 def bias_toml(values):
-    return load_case().toml(values)
+    return load_case(CASE).toml(values)
 
 
 def test_draw_picks_up_bias_toml_beside_the_sizing(tmp_path, cell, capsys):

@@ -1,8 +1,9 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
+
+from conftest import load_case
 
 from lipwend import biasbench, corners
 from lipwend.biasbench import BiasBenchError
@@ -145,9 +146,7 @@ def test_wrong_command_line_fails(argv):
 # REPRESENTATIVE CELL OF THE RUNS
 
 def test_representative_ratio_is_the_driver_over_the_reference():
-    spec = importlib.util.spec_from_file_location("representative", CASES / "representative.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_case(CASES / "representative.py")
     driver = (DESIGN / "pa35_driver.spice").read_text()
     widths = [float(width) for width in re.findall(r"^XM\d+ .* sg13_lv_nmos w=([\d.]+)u", driver, re.M)]
     assert len(widths) == 54
@@ -190,20 +189,6 @@ def test_load_renames_the_cells_and_keeps_every_instance():
 def test_load_of_a_wrong_schematic_is_refused(driver, switch, message):
     with pytest.raises(BiasBenchError, match=message):
         biasbench.bias_load(driver, switch)
-
-
-def test_load_is_written_beside_the_schematics(tmp_path):
-    for name in ("pa35_driver", "pa35_switch"):
-        (tmp_path / f"{name}.spice").write_text((CASES / f"stand_in_{name.split('_')[1]}.spice").read_text())
-    assert biasbench.main(["load", str(tmp_path)]) == 0
-    assert "load_pa35_driver" in (tmp_path / biasbench.LOAD_FILE).read_text()
-
-
-def test_load_without_the_switch_is_refused(tmp_path):
-    (tmp_path / "pa35_driver.spice").write_text((CASES / "stand_in_driver.spice").read_text())
-    with pytest.raises(BiasBenchError, match="pa35_switch.spice"):
-        biasbench.write_load(tmp_path)
-    assert not (tmp_path / biasbench.LOAD_FILE).exists()
 
 
 # BENCH ON STAND-INS IN NGSPICE

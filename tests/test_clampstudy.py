@@ -65,23 +65,23 @@ def write_table(path, rows):
 
 
 def test_read_data_refuses_garbled_and_missing_files(tmp_path):
-    with pytest.raises(StudyError, match="no such"):
+    with pytest.raises(StudyError, match="No such file"):
         clampstudy.read_data(tmp_path / "none.data")
     good = np.column_stack([np.arange(4) * 1e-12] + [np.zeros(4)] * len(clampstudy.COLUMNS))
     time, data = clampstudy.read_data(write_table(tmp_path / "good.data", good))
     assert set(data) == set(clampstudy.COLUMNS)
-    with pytest.raises(StudyError, match="columns"):
+    with pytest.raises(StudyError, match="columns do not hold"):
         clampstudy.read_data(write_table(tmp_path / "short.data", good[:, :-1]))
     bad = good.copy()
     bad[2, 0] = bad[1, 0]
     with pytest.raises(StudyError, match="increase"):
         clampstudy.read_data(write_table(tmp_path / "time.data", bad))
     (tmp_path / "text.data").write_text("0 1 2 x\n")
-    with pytest.raises(StudyError, match="not a table"):
+    with pytest.raises(StudyError, match="not a number"):
         clampstudy.read_data(tmp_path / "text.data")
     bad = good.copy()
     bad[1, 2] = np.nan
-    with pytest.raises(StudyError, match="not finite"):
+    with pytest.raises(StudyError, match="NaN or infinite"):
         clampstudy.read_data(write_table(tmp_path / "nan.data", bad))
 
 

@@ -1,10 +1,11 @@
-import importlib.util
 import math
 from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from conftest import load_case
 
 from lipwend import cells, coilcheck, ownextract, spiral
 from lipwend.layout import driver, tech
@@ -17,16 +18,9 @@ PORTS = {"RFIN", "VB", "D", "VDD", "VSS"}
 PROBES = {"D", "G", "RFIN", "VB", "VDD"}
 
 
-def load_case():
-    spec = importlib.util.spec_from_file_location("representative", CASE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def cell():
-    return load_case().representative()
+    return load_case(CASE).representative()
 
 
 @pytest.fixture(scope="module")

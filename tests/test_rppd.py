@@ -1,10 +1,11 @@
-import importlib.util
 import math
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from conftest import load_case
 
 from lipwend import magicrun, ngspice, ownextract
 from lipwend.cells import BiasResistor
@@ -164,9 +165,7 @@ def test_drawn_sizes_under_the_rules_are_refused():
 
 @pytest.mark.parametrize("script", [magicrun.SCRIPT, ownextract.MAGIC_SCRIPT], ids=["wiring", "rc"])
 def test_magic_extracts_rppd_and_lv_fingers(tmp_path, script):
-    spec = importlib.util.spec_from_file_location("lvcheck_draw", CHECKS)
-    checks = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(checks)
+    checks = load_case(CHECKS, "lvcheck_draw")
     name = "lvcheck_long"
     fingers, finger_w_um, l_um, resistor, _ = checks.CELLS[name]
     gds = tmp_path / f"{name}.gds"

@@ -70,7 +70,7 @@ def main(argv=None):
     root = Path(args.root)
 
     jobs, cases = [], []
-    sized = bias.bias_cell(spec.bias, driver_values)
+    sized = bias.bias_cell(spec.bias, driver_values, spec.design.mim_unit_max_um)
     cascodes = [int(value) for value in args.cascode.split(",")] if args.cascode else [sized.cascode_fingers]
     variants = [(int(units), cascode) for units in args.units.split(",") for cascode in cascodes]
     for units, cascode in variants:
