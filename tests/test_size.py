@@ -7,17 +7,13 @@ import pytest
 
 from lipwend import cells, classe, size, spec
 from lipwend.corners import Corner
-from lipwend.devices import DeviceFit, Line
+from conftest import device_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 SCALE = {"tt": 1.0, "ss_hot": 1.1}
 
 
-def fit(corner, ron_w, cd_vdd, cd_zero=None):
-    def line(slope):
-        return Line(slope, 0.0, 0.0)
-    return DeviceFit(corner=corner, vdd=0.7, vgs_on=2.5, l_um=0.45, conductance=line(1 / ron_w),
-                     cd_zero=line(cd_zero or 1.1 * cd_vdd), cd_vdd=line(cd_vdd), cgg=line(2.0))
+fit = device_fit
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,179 @@
+"""Feed ratio and coil Q floor of the power-based sizing: the least drawn output stage over a grid of both."""
+
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+
+from . import classe, size, spiral
+from .layout import output as output_layout
+from .spec import Spec
+
+FEED_RATIOS = (1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 11.0, 16.0, 24.0)  # omega L_feed / R_E
+Q_FLOOR_MIN = 8.0  # the optimiser's lower bound
+Q_FLOOR_STEP = 1.0
+POWER_STEPS = 8
+POWER_TOLERANCE_DB = 0.005
+
+# the order in which a candidate meets the limits; a refusal names the furthest one reached
+LIMITS = ("rating", "ron_cd", "network", "coil_loss", "coil_q", "shunt", "retune", "floorplan")
+
+
+@dataclass(frozen=True)
+class Candidate:
+    feed_ratio: float
+    coil_q_min: float
+    extra_db: float = 0.0  # sized power raised over the specification's margin for the lower floor
+    area_um2: float | None = None
+    form: str = ""
+    r_e_ohm: float = math.nan
+    limit: str = ""  # the limit that refused it, "" when drawn
+    reason: str = ""
+
+    @property
+    def built(self) -> bool:
+        return self.area_um2 is not None
+
+
+class Refusal(classe.SizingError):
+    def __init__(self, limit, message):
+        super().__init__(message)
+        self.limit = limit
+
+
+def floors(spec: Spec) -> tuple:
+    """From the specification's floor down to Q_FLOOR_MIN; a floor above the specification's buys nothing."""
+    top = spec.design.coil_q_min
+    values = [top]
+    while values[-1] - Q_FLOOR_STEP >= Q_FLOOR_MIN - 1e-9:
+        values.append(round(values[-1] - Q_FLOOR_STEP, 9))
+    return tuple(values)
+
+
+def loss_share(network: classe.LoadNetwork) -> float:
+    """Coil loss over Pout times the coils' Q, each coil at the same Q.
+
+    The series coil carries the current of R_E, omega L_series / R_E = Q_L + Q_match in the step-down form;
+    in the step-up form L0 gives Q_L and the match coil, at the load's current, omega L_match / R_load =
+    Q_match. The feed adds its f0 current. Its DC loss is left out: skin effect and crowding put R at f0 at
+    several times R at DC.
+    """
+    omega = 2 * math.pi * network.f0_hz
+    feed = network.ifeed_f0_a**2 * omega * network.l_feed_h / (2 * network.pout_w)
+    return network.q_loaded + network.match_q + feed
+
+
+def extra_db(share: float, floor: float, reference: float) -> float:
+    """Power lost in the coils at `floor` over that at the specification's floor, in dB, 0 at or above it."""
+    for value in (floor, reference):
+        if not share < value:
+            raise Refusal("coil_loss", f"coils at Q {value:g} lose all the power (loss share {share:.3f})")
+    if floor >= reference:
+        return 0.0
+    return 10 * math.log10((1 - share / reference) / (1 - share / floor))
+
+
+def powered(spec: Spec, fits: dict | None, feed_ratio: float, floor: float):
+    """The specification at this feed ratio and floor, with its margin raised by the coils' extra loss, and
+    its sized network; refuses in the order of LIMITS."""
+    base = spec.design
+    extra = 0.0
+    for _ in range(POWER_STEPS):
+        trial = replace(spec, design=replace(base, feed_ratio=feed_ratio, coil_q_min=floor,
+                                             loss_margin_db=base.loss_margin_db + extra))
+        stage, bare, error = size.networks(trial)
+        network = stage if stage is not None else bare
+        _limit("rating", size.check_rating, trial, network)
+        if fits is not None:
+            _limit("ron_cd", size.check_ron_cd, trial, network, fits)
+        if error is not None:
+            raise Refusal("network", str(error))
+        wanted = extra_db(loss_share(stage), floor, base.coil_q_min)
+        if abs(wanted - extra) < POWER_TOLERANCE_DB:
+            return trial, stage, extra
+        extra = wanted
+    raise Refusal("coil_loss", f"the sized power did not settle in {POWER_STEPS} steps at feed ratio {feed_ratio:g} "
+                               f"and Q floor {floor:g}")
+
+
+def _limit(name, check, *arguments):
+    try:
+        return check(*arguments)
+    except classe.SizingError as error:
+        raise Refusal(name, str(error)) from None
+
+
+def evaluate(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger: float, feed_ratio: float,
+             floor: float) -> Candidate:
+    """One candidate, drawn for its box; the switch's wiring is scaled per finger from one Magic run."""
+    start = Candidate(feed_ratio, floor)
+    try:
+        trial, network, extra = powered(spec, fits, feed_ratio, floor)
+        start = replace(start, extra_db=extra, form=getattr(network, "match_form", "down"), r_e_ohm=network.r_e_ohm)
+        coils = _limit("coil_q", size.design_coils, trial, network.as_dict(), corner_list)
+        bare = _limit("shunt", size.size, trial, fits, scale, 0.0, size.coil_drain_ff(coils))
+        wiring = wiring_per_finger * bare["switch"]["fingers"]
+        result = _limit("shunt", size.size, trial, fits, scale, wiring, size.coil_drain_ff(coils))
+        result["output"] = _limit("retune", size.output_values, trial, result, coils, corner_list)
+        cell = _limit("floorplan", size.output_cell, result)
+        try:
+            layout = output_layout.draw_output(cell)
+            box = layout.top_cell().dbbox()
+        except ValueError as error:
+            raise Refusal("floorplan", str(error)) from None
+        return replace(start, area_um2=box.width() * box.height())
+    except Refusal as refusal:
+        return replace(start, limit=refusal.limit, reason=str(refusal))
+    except spiral.SpiralError as error:
+        return replace(start, limit="coil_q", reason=str(error))
+
+
+def _evaluate(arguments):
+    return evaluate(*arguments)
+
+
+def candidates(spec: Spec) -> list:
+    return [(feed, floor) for feed in FEED_RATIOS for floor in floors(spec)]
+
+
+def pick(found: list) -> Candidate:
+    """Least box; on a tie the higher floor, then the lower feed ratio. Refuses with the furthest limit."""
+    built = [item for item in found if item.built]
+    if built:
+        return min(built, key=lambda item: (item.area_um2, -item.coil_q_min, item.feed_ratio))
+    if not found:
+        raise Refusal("network", "no candidate to size")
+    furthest = max(found, key=lambda item: (LIMITS.index(item.limit), -item.feed_ratio, item.coil_q_min))
+    counts = {}
+    for item in found:
+        counts[item.limit] = counts.get(item.limit, 0) + 1
+    tally = ", ".join(f"{counts[name]} at {name}" for name in LIMITS if name in counts)
+    raise Refusal(furthest.limit, f"no feed ratio from {min(i.feed_ratio for i in found):g} to "
+                                  f"{max(i.feed_ratio for i in found):g} and Q floor from "
+                                  f"{max(i.coil_q_min for i in found):g} to {min(i.coil_q_min for i in found):g} "
+                                  f"gives a stage ({tally}); the furthest, feed ratio {furthest.feed_ratio:g} at Q "
+                                  f"{furthest.coil_q_min:g}, stops at {furthest.limit}: {furthest.reason}")
+
+
+def choose(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger: float, workers: int = 1,
+           grid=None) -> tuple:
+    """(chosen candidate, every candidate) over the grid of feed ratio and Q floor."""
+    grid = candidates(spec) if grid is None else list(grid)
+    arguments = [(spec, fits, scale, corner_list, wiring_per_finger, feed, floor) for feed, floor in grid]
+    if workers > 1 and len(arguments) > 1:
+        with ProcessPoolExecutor(max_workers=min(workers, len(arguments))) as pool:
+            found = list(pool.map(_evaluate, arguments))
+    else:
+        found = [_evaluate(item) for item in arguments]
+    return pick(found), found
+
+
+def chosen_spec(spec: Spec, candidate: Candidate) -> Spec:
+    design = replace(spec.design, feed_ratio=candidate.feed_ratio, coil_q_min=candidate.coil_q_min,
+                     loss_margin_db=spec.design.loss_margin_db + candidate.extra_db)
+    return replace(spec, design=design)
+
+
+def table(candidate: Candidate, found: list) -> dict:
+    return {"feed_ratio": candidate.feed_ratio, "coil_q_min": candidate.coil_q_min, "extra_db": candidate.extra_db,
+            "match_form": candidate.form, "area_um2": candidate.area_um2, "candidates": len(found),
+            "drawn": sum(item.built for item in found)}
