@@ -170,7 +170,7 @@ def size(spec: Spec, fits: dict, mim_scale: dict, wiring_ff: float = 0.0, coil_f
     trim = own_ff > shunt_ff - cells.cmim_ff(cells.CMIM_MIN_UM)
     drawn_ff = cells.cmim_ff(cells.CMIM_MIN_UM) if trim else shunt_ff - own_ff
     device = cells.SwitchCell(l_um=design.switch_l_um, finger_w_um=design.finger_w_um, fingers=fingers,
-                              mim_unit_um=cells.CMIM_MIN_UM, mim_units=0)
+                              mim_unit_um=cells.CMIM_MIN_UM, mim_units=0, name=f"{spec.name}_switch")
     side_max = min(design.mim_unit_max_um, switch_layout.plate_side_max_um(device))
     units, side = cells.cmim_array(drawn_ff, side_max)
     cell = replace(device, mim_unit_um=side, mim_units=units)
@@ -217,7 +217,10 @@ def design_coils(spec: Spec, network: dict, corner_list) -> dict:
     """Least coil above the Q floor for the feed and for the series inductance, as drawn."""
     corner = most_resistive(corner_list)
     coils = {}
-    for name, key in (("feed", "l_feed_h"), ("series", "l_series_h")):
+    wanted = [("feed", "l_feed_h"), ("series", "l_series_h")]
+    if network.get("match_form", "down") == "up":
+        wanted.append(("match", "l_match_h"))
+    for name, key in wanted:
         try:
             coil = spiral.smallest_coil(network[key], spec.design.coil_q_min, spec.f0_hz,
                                         corner.params["rsh_tm2"], corner.params["rsh_tm1"], corner.temp,
@@ -264,23 +267,62 @@ def retune(network: dict, series, r_load_ohm: float, coil_ohm: float, bisection_
     return 1 / (omega * rest), shunt - half
 
 
+def retune_up(network: dict, series, match, r_load_ohm: float, series_ohm: float, match_ohm: float) -> tuple:
+    """C0 and the shunt MIM at M of the step-up form, with the drawn coils' resistance and oxide capacitance.
+
+    The branch runs drain, C0, X, series coil, M, match coil, RFOUT. Half of each coil's oxide capacitance
+    sits at each of its ends. The shunt at M makes M real, which is where a step-up L-match gives its
+    largest real part, so with the drawn match coil the real part follows from it, and C0 restores the
+    reactance. Returns (C0, drawn shunt MIM at M, real part at X) in farad and ohm.
+    """
+    omega = 2 * math.pi * network["f0_hz"]
+    half_series = spiral.oxide_capacitance(series) / 2
+    half_match = spiral.oxide_capacitance(match) / 2
+    chain = match_ohm + 1j * omega * spiral.inductance(match) + 1 / (1 / r_load_ohm + 1j * omega * half_match)
+    if not chain.imag > 0:
+        raise classe.SizingError(f"the match coil's reactance {chain.imag:.2f} ohm is not inductive at f0")
+    at_m = abs(chain) ** 2 / chain.real
+    shunt = chain.imag / (omega * abs(chain) ** 2) - half_series - half_match
+    if not shunt > 0:
+        raise classe.SizingError(f"the coils' {2 * (half_series + half_match) * 1e15:.1f} fF of oxide capacitance at M "
+                                 "exceed the step-up match's shunt")
+    at_x = 1 / (1j * omega * half_series + 1 / (series_ohm + 1j * omega * spiral.inductance(series) + at_m))
+    wanted = 1j * omega * network["l_series_h"] + 1 / (1j * omega * network["c0_f"]) + network["r_e_ohm"]
+    rest = at_x.imag - wanted.imag
+    if not rest > 0:
+        raise classe.SizingError(f"C0 would need a reactance of {-rest:.1f} ohm of the wrong sign")
+    return 1 / (omega * rest), shunt, at_x.real
+
+
 def output_values(spec: Spec, result: dict, coils: dict, corner_list) -> dict:
     network = result["network"]
-    pitch, k = output_layout.coil_pitch(coils["feed"], coils["series"])
-    values = {"pitch_um": pitch, "k": k, "q_corner": most_resistive(corner_list).name}
+    values = {"name": f"{spec.name}_output", "q_corner": most_resistive(corner_list).name}
     for name, coil in coils.items():
         values |= {f"{name}_w_um": coil.w, f"{name}_s_um": coil.s, f"{name}_d_um": coil.d,
                    f"{name}_turns": coil.turns, f"{name}_outer_um": coil.outer,
                    f"{name}_l_nh": spiral.inductance(coil) * 1e9,
                    f"{name}_cox_ff": spiral.oxide_capacitance(coil) * 1e15}
     typical = next(corner for corner in corner_list if corner.name == "tt")
-    coil_ohm = spiral.ac_resistance(coils["series"], spec.f0_hz, typical.params["rsh_tm2"], typical.params["rsh_tm1"],
-                                    typical.temp)
-    c0_f, c_match_f = retune(network, coils["series"], spec.load_ohm, coil_ohm)
+    resistance = {name: spiral.ac_resistance(coil, spec.f0_hz, typical.params["rsh_tm2"], typical.params["rsh_tm1"],
+                                             typical.temp) for name, coil in coils.items()}
+    if "match" in coils:
+        c0_f, c_match_f, r_x = retune_up(network, coils["series"], coils["match"], spec.load_ohm,
+                                         resistance["series"], resistance["match"])
+        values |= {"r_x_ohm": r_x}
+    else:
+        c0_f, c_match_f = retune(network, coils["series"], spec.load_ohm, resistance["series"])
     values |= {"c0_ff": c0_f * 1e15, "c_match_ff": c_match_f * 1e15}
     for name, farad in (("decap", network["c_decap_f"]), ("c0", c0_f), ("c_match", c_match_f)):
         units, side = cells.cmim_array(farad * 1e15, spec.design.mim_unit_max_um)
         values |= {f"{name}_units": units, f"{name}_side_um": side}
+
+    # FLOORPLAN
+    placed = output_layout.floorplan(output_cell({**result, "output": values | {"pitch_um": 0.0}}))
+    values |= {"pitch_um": placed.pitch_um}
+    if getattr(placed, "match", None) is not None:
+        values |= {"match_pitch_um": placed.match_pitch_um}
+    for (first, second), k in output_layout.couplings(placed).items():
+        values |= {"k" if {first, second} == {"feed", "series"} else f"k_{first}_{second}": k}
     return values
 
 
@@ -289,8 +331,13 @@ def output_cell(result: dict) -> cells.OutputCell:
     coils = {name: spiral.Coil(w=values[f"{name}_w_um"], s=values[f"{name}_s_um"], d=values[f"{name}_d_um"],
                                turns=values[f"{name}_turns"]) for name in ("feed", "series")}
     arrays = {name: (values[f"{name}_units"], values[f"{name}_side_um"]) for name in ("decap", "c0", "c_match")}
+    named = {"name": values["name"]} if "name" in values else {}
+    if "match_w_um" in values:
+        named |= {"match": spiral.Coil(w=values["match_w_um"], s=values["match_s_um"], d=values["match_d_um"],
+                                       turns=values["match_turns"]),
+                  "match_pitch_um": values.get("match_pitch_um", 0.0)}
     return cells.OutputCell(switch=switch_cell(result), feed=coils["feed"], series=coils["series"],
-                            pitch_um=values["pitch_um"], **arrays)
+                            pitch_um=values["pitch_um"], **arrays, **named)
 
 
 def read_sizing(path) -> dict:

@@ -59,7 +59,7 @@ def build(spec: Spec, fits: dict, corner_list, point: dict, wiring_ff_per_finger
     wiring_ff = wiring_ff_per_finger * fingers
     device_ff = fits["tt"].cd_vdd_ff_um * width
     device = cells.SwitchCell(l_um=design.switch_l_um, finger_w_um=design.finger_w_um, fingers=fingers,
-                              mim_unit_um=cells.CMIM_MIN_UM, mim_units=0)
+                              mim_unit_um=cells.CMIM_MIN_UM, mim_units=0, name=f"{spec.name}_switch")
     result = {"network": network.as_dict(), "switch": {}}
     coils = size.design_coils(spec, result["network"], corner_list)
     coil_ff = size.coil_drain_ff(coils)
@@ -86,8 +86,9 @@ def build(spec: Spec, fits: dict, corner_list, point: dict, wiring_ff_per_finger
 
 
 def deck(corner, schematic: str, k: float, f0_hz: float, route_h: float, gate_high_v: float,
-         periods=PERIODS) -> str:
-    lines = BENCH.read_text().splitlines(keepends=True)
+         periods=PERIODS, cell="pa35_output") -> str:
+    lines = [line.replace(" pa35_output\n", f" {cell}\n") if line.startswith("XDUT ") else line
+             for line in BENCH.read_text().splitlines(keepends=True)]
     head = (corner_table.header(corner) + f".param freq={f0_hz:.9g} periods={periods:d} route_h={route_h:.6g} "
             f"gate_low={GATE_LOW_V:g} gate_high={gate_high_v:g}\n.include {LIB}\n" + schematic
             + f"K1 L.XDUT.XLFEED.L1 L.XDUT.XLSERIES.L1 {k:.6g}\n")
@@ -134,7 +135,8 @@ class Evaluator:
             for corner in self.corners:
                 jobs.append(ngspice.Job(f"p{self.count:05d}_{corner.name}",
                                         deck(corner, schematic, result["output"]["k"], network["f0_hz"],
-                                             network["route_h"], self.spec.design.gate_high_v, self.periods),
+                                             network["route_h"], self.spec.design.gate_high_v, self.periods,
+                                             result["cell"].name),
                                         PRINTED))
             built.append((point, result, ""))
         values = iter(ngspice.run_many(jobs, self.root, self.workers)) if jobs else iter(())
