@@ -17,10 +17,13 @@ Q_L_MIN = 1.7879  # below it no series-tuned class-E solution exists at 50 % dut
 FEED_RATIO_MIN = 0.7  # omega L_feed / R_E; near the parallel-circuit point the excess reactance reaches zero
 DECAP_RATIO = 10  # feed decap admittance over feed admittance at f0
 INFINITE = 1e4  # Q_L or feed ratio that stands for infinity in the solver
+MATCH_TOLERANCE = 1e-6  # R_E this close to the load, relative, would need no L-match
 
 STEPS = 256  # samples per half period of the waveforms
 NEWTON_STEPS = 40
 NEWTON_TOLERANCE = 1e-11
+SETTLE_STEPS = 40  # solutions while R_E, the match and the route settle
+SETTLE_TOLERANCE = 1e-10  # relative change of R_E
 
 
 class SizingError(ValueError):
@@ -51,8 +54,9 @@ def _expm(matrix):
 # NORMALISED NETWORK
 # omega = 1, R_E = 1, supply swing = 1. The supply reaches the cold end of the feed through a route
 # inductance, and the decap holds the cold end at RF. States: feed current, drain voltage, series
-# current, C0 voltage, then the output voltage with an L-match, then route current and cold-end
-# voltage with a route.
+# current, C0 voltage, then the output voltage with a step-down L-match, or the voltage on the shunt C
+# at M and the match coil's current with a step-up one, then route current and cold-end voltage with
+# a route.
 
 @dataclass(frozen=True)
 class Shape:
@@ -61,6 +65,7 @@ class Shape:
     match_q: float = 0.0  # Q of the output L-match, 0 without one
     route_ratio: float = 0.0  # omega L_route / R_E, 0 for a supply at the cold end
     decap_ratio: float = DECAP_RATIO  # decap admittance over feed admittance at f0
+    match_up: bool = False  # L-match raises the load to R_E, with its shunt C at M and its own coil
 
 
 @dataclass(frozen=True)
@@ -73,10 +78,19 @@ class Normalised:
 def _indices(shape: Shape):
     names = ["feed", "drain", "series", "c0"]
     if shape.match_q > 0:
-        names.append("out")
+        names += ["mid", "match"] if shape.match_up else ["out"]
     if shape.route_ratio > 0:
         names += ["route", "cold"]
     return {name: index for index, name in enumerate(names)}
+
+
+def _load_ratio(shape: Shape):
+    """Load resistance over R_E."""
+    if not shape.match_q > 0:
+        return 1.0
+    if shape.match_up:
+        return 1 / (1 + shape.match_q**2)
+    return 1 + shape.match_q**2
 
 
 def _matrices(net: Normalised, switch_on: bool):
@@ -106,18 +120,27 @@ def _matrices(net: Normalised, switch_on: bool):
         a[drain, feed] = 1 / net.shunt
         a[drain, series] = -1 / net.shunt
 
-    # series coil, C0 and load; the L-match inductance joins the series coil
-    l_series = shape.q_loaded + shape.match_q
+    # series coil, C0 and load; a step-down L-match's inductance joins the series coil
+    load = _load_ratio(shape)
+    l_series = shape.q_loaded + (shape.match_q if "out" in at else 0.0)
     a[series, drain] = 1 / l_series
     a[series, c0] = -1 / l_series
     a[c0, series] = shape.q_loaded - net.excess
     if "out" in at:
         out = at["out"]
-        load = 1 + shape.match_q**2
         c_match = shape.match_q / load
         a[series, out] = -1 / l_series
         a[out, series] = 1 / c_match
         a[out, out] = -1 / (load * c_match)
+    elif "mid" in at:
+        mid, match = at["mid"], at["match"]
+        c_match = shape.match_q
+        l_match = shape.match_q * load
+        a[series, mid] = -1 / l_series
+        a[mid, series] = 1 / c_match
+        a[mid, match] = -1 / c_match
+        a[match, mid] = 1 / l_match
+        a[match, match] = -load / l_match
     else:
         a[series, series] = -1 / l_series
     return a, b
@@ -182,8 +205,9 @@ def _newton(shape: Shape, shunt, excess) -> Normalised:
         guess = guess + step * min(1.0, 0.3 / np.max(np.abs(step)))
         if not (guess[1] < shape.q_loaded and np.all(np.isfinite(guess))):
             break
+    form = "step-up" if shape.match_up else "step-down"
     raise SizingError(f"no class-E solution at Q_L {shape.q_loaded:g}, feed ratio {shape.feed_ratio:g}, "
-                      f"L-match Q {shape.match_q:g}, route ratio {shape.route_ratio:g}")
+                      f"{form} L-match Q {shape.match_q:g}, route ratio {shape.route_ratio:g}")
 
 
 def _path(target, points):
@@ -210,7 +234,8 @@ def solve(shape: Shape, start: Normalised | None = None) -> Normalised:
     for value in _path(shape.feed_ratio, 16):
         net = _newton(Shape(shape.q_loaded, value), net.shunt, net.excess)
     for k in range(1, 5 if shape.match_q > 0 else 1):
-        net = _newton(Shape(shape.q_loaded, shape.feed_ratio, shape.match_q * k / 4), net.shunt, net.excess)
+        net = _newton(Shape(shape.q_loaded, shape.feed_ratio, shape.match_q * k / 4, match_up=shape.match_up),
+                      net.shunt, net.excess)
     for k in range(1, 5 if shape.route_ratio > 0 else 1):
         net = _newton(replace(shape, route_ratio=shape.route_ratio * k / 4), net.shunt, net.excess)
     return net
@@ -228,6 +253,8 @@ def _check_shape(shape: Shape):
         raise SizingError(f"feed ratio omega L_feed / R_E {shape.feed_ratio} must be {FEED_RATIO_MIN} or more")
     if not shape.match_q >= 0:
         raise SizingError(f"L-match Q {shape.match_q} must be 0 or more")
+    if not isinstance(shape.match_up, bool):
+        raise SizingError(f"L-match direction must be True (step-up) or False (step-down), got {shape.match_up!r}")
     if not shape.route_ratio >= 0:
         raise SizingError(f"route ratio {shape.route_ratio} must be 0 or more")
     if not shape.decap_ratio > 0:
@@ -265,11 +292,12 @@ def waveforms(net: Normalised, steps=STEPS) -> Waveforms:
     at = _indices(net.shape)
     feed, series = states[:, at["feed"]], states[:, at["series"]]
     i_switch = np.where(switch_on, feed - series, 0.0)
+    load = _load_ratio(net.shape)
     if "out" in at:
-        load = 1 + net.shape.match_q**2
         v_out = states[:, at["out"]]
+    elif "match" in at:
+        v_out = load * states[:, at["match"]]
     else:
-        load = 1.0
         v_out = series
     return Waveforms(phase, states[:, at["drain"]], i_switch, feed, series, v_out, load)
 
@@ -326,10 +354,10 @@ class LoadNetwork:
     idc_a: float
     c_shunt_f: float
     l0_h: float  # class-E series inductance, Q_L R_E / omega
-    l_match_h: float  # L-match series inductance, drawn in the same coil as L0
-    l_series_h: float  # the coil, L0 plus the L-match share
+    l_match_h: float  # L-match series inductance, in the series coil (down) or a coil of its own (up)
+    l_series_h: float  # the series coil, L0 plus the L-match share when down
     c0_f: float
-    c_match_f: float  # shunt MIM at RFOUT
+    c_match_f: float  # L-match shunt MIM, at RFOUT (down) or at M between the two coils (up)
     l_feed_h: float
     c_decap_f: float  # at the cold end of the feed
     vds_peak_v: float
@@ -340,6 +368,7 @@ class LoadNetwork:
     shunt: float  # omega C_shunt R_E
     excess: float  # X / R_E
     match_q: float
+    match_form: str  # "down", "up", or "none" with R_E as the load
 
     def as_dict(self):
         return asdict(self)
@@ -349,7 +378,9 @@ def load_network(vdd_v, knee_v, pout_w, f0_hz, q_loaded, feed_ratio=INFINITE, r_
                  route_h=0.0) -> LoadNetwork:
     """Class-E stage for fundamental power pout_w into r_load_ohm (R_E itself when None).
 
-    route_h is the supply's inductance up to the feed decap, outside the stage.
+    route_h is the supply's inductance up to the feed decap, outside the stage. The L-match steps down
+    where the stage without it gives R_E below the load and up where above, and keeps that form while R_E,
+    the match and the route settle.
     """
     for name, value in (("supply", vdd_v), ("knee voltage", knee_v), ("output power", pout_w),
                         ("f0", f0_hz), ("route inductance", route_h)):
@@ -376,32 +407,50 @@ def load_network(vdd_v, knee_v, pout_w, f0_hz, q_loaded, feed_ratio=INFINITE, r_
     # R_E, L-match and route settle together, because each moves K a little
     shape = Shape(q_loaded, feed_ratio)
     net = None
-    for _ in range(12):
+    form, bare_r_e = "none", None
+    dbm = 10 * math.log10(pout_w / 1e-3)
+    built, tried = None, []  # R_E the shape was built for; (built, solved) pairs
+    for _ in range(SETTLE_STEPS):
         net = solve(shape, net)
         result = figures(net)
         r_e = result.k_load * swing**2 / pout_w
-        if r_load_ohm is not None and not r_e < r_load_ohm:
-            raise SizingError(
-                f"R_E {r_e:.2f} ohm for {10 * math.log10(pout_w / 1e-3):.2f} dBm is not below the load "
-                f"{r_load_ohm:g} ohm; the L-match only lowers the load, so raise the power, lower the "
-                "supply or raise the feed ratio")
-        wanted = replace(shape, match_q=_match_q(r_e, r_load_ohm) if r_load_ohm is not None else 0.0,
-                         route_ratio=omega * route_h / r_e)
-        if abs(wanted.match_q - shape.match_q) < 1e-9 and abs(wanted.route_ratio - shape.route_ratio) < 1e-9:
+        if r_load_ohm is not None:
+            try:
+                side = match_form(r_e, r_load_ohm)
+            except SizingError:
+                raise SizingError(
+                    f"R_E {r_e:.4f} ohm for {dbm:.2f} dBm equals the load {r_load_ohm:g} ohm, where no L-match "
+                    "would be drawn; move the power or the supply a little") from None
+            if bare_r_e is None:
+                form, bare_r_e = side, r_e
+            elif side != form:
+                raise SizingError(
+                    f"R_E {r_e:.2f} ohm for {dbm:.2f} dBm crossed the load {r_load_ohm:g} ohm once the "
+                    f"step-{form} L-match and the route were added (the stage without them gave {bare_r_e:.2f} "
+                    "ohm), so neither match form settles; move the power or the supply")
+        if built is None and r_load_ohm is None and route_h == 0:
             break
-        shape = wanted
+        if built is not None:
+            if abs(r_e - built) <= SETTLE_TOLERANCE * r_e:
+                break
+            tried.append((built, r_e))
+        built = _next_r_e(tried, r_e, r_load_ohm, form)
+        shape = replace(shape, route_ratio=omega * route_h / built)
+        if r_load_ohm is not None:
+            shape = replace(shape, match_q=_match_q(built, r_load_ohm), match_up=form == "up")
     else:
-        raise SizingError("R_E, the L-match and the route did not settle in 12 steps")
+        raise SizingError(f"R_E, the L-match and the route did not settle in {SETTLE_STEPS} steps")
 
     match_q = shape.match_q
     r_load = r_load_ohm if r_load_ohm is not None else r_e
     l_match_h, c_match_f = l_match(r_e, r_load_ohm, f0_hz) if r_load_ohm is not None else (0.0, 0.0)
     l_feed = feed_ratio * r_e / omega
+    l0_h = q_loaded * r_e / omega
     values = dict(
         f0_hz=f0_hz, vdd_v=vdd_v, knee_v=knee_v, pout_w=pout_w, q_loaded=q_loaded, feed_ratio=feed_ratio,
         route_h=route_h, r_e_ohm=r_e, r_load_ohm=r_load, idc_a=result.idc * swing / r_e,
         c_shunt_f=net.shunt / (omega * r_e),
-        l0_h=q_loaded * r_e / omega, l_match_h=l_match_h, l_series_h=q_loaded * r_e / omega + l_match_h,
+        l0_h=l0_h, l_match_h=l_match_h, l_series_h=l0_h + (l_match_h if form == "down" else 0.0),
         c0_f=1 / (omega * r_e * (q_loaded - net.excess)),
         c_match_f=c_match_f,
         l_feed_h=l_feed, c_decap_f=decap_f(l_feed, f0_hz, shape.decap_ratio),
@@ -409,7 +458,27 @@ def load_network(vdd_v, knee_v, pout_w, f0_hz, q_loaded, feed_ratio=INFINITE, r_
         ifeed_f0_a=result.ifeed_f0 * swing / r_e,
         k_load=result.k_load, ron_loss=result.ron_loss, shunt=net.shunt, excess=net.excess, match_q=match_q,
     )
-    return LoadNetwork(**{key: float(value) for key, value in values.items()})
+    return LoadNetwork(**{key: float(value) for key, value in values.items()}, match_form=form)
+
+
+def _next_r_e(tried, r_e, r_load_ohm, form):
+    """R_E to build the next shape for: a secant step on the solved less the built R_E, or the solved R_E
+    itself where the secant has too few points or leaves the match's side of the load."""
+    if len(tried) < 2:
+        return r_e
+    (x0, g0), (x1, g1) = tried[-2], tried[-1]
+    slope = (g1 - x1) - (g0 - x0)
+    if slope == 0:
+        return r_e
+    aim = x1 - (g1 - x1) * (x1 - x0) / slope
+    if not aim > 0:
+        return r_e
+    if r_load_ohm is not None:
+        margin = 2 * MATCH_TOLERANCE * r_load_ohm
+        inside = aim > r_load_ohm + margin if form == "up" else aim < r_load_ohm - margin
+        if not inside:
+            return r_e
+    return aim
 
 
 def decap_f(l_feed_h, f0_hz, ratio=DECAP_RATIO):
@@ -419,16 +488,34 @@ def decap_f(l_feed_h, f0_hz, ratio=DECAP_RATIO):
     return ratio / ((2 * math.pi * f0_hz) ** 2 * l_feed_h)
 
 
+def match_form(r_e_ohm, r_load_ohm):
+    """"down" where the L-match lowers the load to R_E, "up" where it raises it."""
+    for name, value in (("R_E", r_e_ohm), ("load", r_load_ohm)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"L-match {name} {value!r} ohm must be a positive number")
+    if abs(r_e_ohm - r_load_ohm) <= MATCH_TOLERANCE * r_load_ohm:
+        raise SizingError(f"R_E {r_e_ohm:g} ohm equals the load {r_load_ohm:g} ohm within {MATCH_TOLERANCE:g} "
+                          "of it, so no L-match form applies")
+    return "down" if r_e_ohm < r_load_ohm else "up"
+
+
 def _match_q(r_e_ohm, r_load_ohm):
-    if not 0 < r_e_ohm < r_load_ohm:
-        raise SizingError(f"the L-match lowers the load: R_E {r_e_ohm} ohm must lie between 0 and {r_load_ohm} ohm")
-    return math.sqrt(r_load_ohm / r_e_ohm - 1)
+    match_form(r_e_ohm, r_load_ohm)
+    return math.sqrt(max(r_e_ohm, r_load_ohm) / min(r_e_ohm, r_load_ohm) - 1)
 
 
 def l_match(r_e_ohm, r_load_ohm, f0_hz):
-    """Series L and shunt C (at the load) that present r_e_ohm at f0 from r_load_ohm."""
+    """Series L and shunt C that present r_e_ohm at f0 from r_load_ohm.
+
+    Stepping down, the shunt C sits at the load and the series L on the stage side. Stepping up, the
+    shunt C sits on the stage side (node M) and the series L runs from there to the load.
+    """
+    if isinstance(f0_hz, bool) or not isinstance(f0_hz, (int, float)) or not math.isfinite(f0_hz) or f0_hz <= 0:
+        raise SizingError(f"L-match f0 {f0_hz!r} Hz must be a positive number")
     omega = 2 * math.pi * f0_hz
     q = _match_q(r_e_ohm, r_load_ohm)
+    if match_form(r_e_ohm, r_load_ohm) == "up":
+        return q * r_load_ohm / omega, q / (omega * r_e_ohm)
     return q * r_e_ohm / omega, q / (omega * r_load_ohm)
 
 

@@ -176,21 +176,6 @@ def test_rating_held_at_the_highest_supply(pa35_like):
     assert high / low == pytest.approx(0.735 / 0.665, rel=1e-12)
 
 
-def test_r_e_at_the_load_is_refused():
-    # no match or route: R_E = K swing^2 / P; R_E reaches 50 ohm at P = K swing^2 / 50
-    figures = classe.figures(classe.solve(classe.Shape(5.0, 2.0)))
-    edge = figures.k_load * 0.55**2 / 50.0
-    classe.load_network(0.7, 0.15, edge * 1.01, 3.5e9, 5.0, 2.0, 50.0)
-    with pytest.raises(classe.SizingError, match="R_E .* is not below the load"):
-        classe.load_network(0.7, 0.15, edge * 0.99, 3.5e9, 5.0, 2.0, 50.0)
-
-
-def test_r_e_refusal_names_the_power_in_dbm():
-    # 3.00 dBm = 10^0.3 mW = 1.995262 mW, well under the edge of test_r_e_at_the_load_is_refused
-    with pytest.raises(classe.SizingError, match=r"ohm for 3\.00 dBm is not below the load 50 ohm"):
-        classe.load_network(0.7, 0.15, 1.995262e-3, 3.5e9, 5.0, 2.0, 50.0)
-
-
 @pytest.mark.parametrize("args, word", [
     ((0.0, 0.0, 1e-3, 3.5e9, 5.0), "supply"),
     ((0.7, 0.7, 1e-3, 3.5e9, 5.0), "knee"),
@@ -229,9 +214,3 @@ def test_bad_switch_inputs(pa35_like):
 def test_bad_decap_inputs(args):
     with pytest.raises(classe.SizingError, match="decap"):
         classe.decap_f(*args)
-
-
-@pytest.mark.parametrize("args", [(50.0, 50.0, 1e9), (60.0, 50.0, 1e9), (0.0, 50.0, 1e9)])
-def test_l_match_only_lowers(args):
-    with pytest.raises(classe.SizingError, match="L-match lowers"):
-        classe.l_match(*args)

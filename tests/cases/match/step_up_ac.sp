@@ -1,0 +1,19 @@
+* step-up L-match: impedance at M at f0, the shunt C at M and the series L on to the load
+* The test puts .param f0_hz l_match_h c_match_f r_load_ohm after this line.
+
+VIN m 0 dc 0 ac 1
+CMATCH m 0 {c_match_f}
+LMATCH m out {l_match_h}
+RLOAD out 0 {r_load_ohm}
+
+.ac lin 1 {f0_hz} {f0_hz}
+
+.control
+set numdgt=10
+run
+let z = -v(m) / i(vin)
+let z_real = real(z)
+let z_imag = imag(z)
+print z_real z_imag
+.endc
+.end
