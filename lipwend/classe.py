@@ -434,6 +434,8 @@ def load_network(vdd_v, knee_v, pout_w, f0_hz, q_loaded, feed_ratio=INFINITE, r_
             if abs(r_e - built) <= SETTLE_TOLERANCE * r_e:
                 break
             tried.append((built, r_e))
+        # Plain fixed-point steps oscillate near Q_L_MIN, where the match moves K almost as fast as R_E,
+        # so a secant step is taken wherever it stays on the match's side of the load.
         built = _next_r_e(tried, r_e, r_load_ohm, form)
         shape = replace(shape, route_ratio=omega * route_h / built)
         if r_load_ohm is not None:

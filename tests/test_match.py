@@ -228,3 +228,13 @@ def test_step_up_stage_in_transient(step_up, tmp_path):
     assert values["pout_w"] == pytest.approx(network.pout_w, rel=0.03)
     assert abs(values["v_on_v"]) < 0.05 * values["vds_peak_v"]
     assert values["vds_peak_v"] == pytest.approx(network.vds_peak_v - network.knee_v, rel=0.03)
+
+
+def test_settles_where_plain_steps_oscillate():
+    # Q_L 1.8, feed infinite, 3 dBm: R_E sits 0.16 % above the load, and plain fixed-point steps swing
+    # between 50.00 and 50.15 ohm for more than 40 steps
+    network = classe.load_network(*STAGE, classe.dbm_to_w(3.0), 3.5e9, 1.8, classe.INFINITE, 50.0)
+    assert network.match_form == "up"
+    net = classe.solve(classe.Shape(1.8, classe.INFINITE, network.match_q, match_up=True))
+    r_e = classe.figures(net).k_load * 0.55**2 / classe.dbm_to_w(3.0)
+    assert network.r_e_ohm == pytest.approx(r_e, rel=1e-8)
