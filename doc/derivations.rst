@@ -77,7 +77,7 @@ peak drain         V_k + v_peak (Vdd - V_k)
 peak switch        i_peak (Vdd - V_k) / R_E
 =================  ================================================
 
-K depends on Q_m and on the route ratio, and both depend on R_E, so the engine iterates R_E, Q_m and the route until they settle, in at most twelve steps.
+K depends on Q_m and on the route ratio, and both depend on R_E, so the engine iterates R_E, Q_m and the route until they settle, in at most 40 solves. A plain fixed-point step oscillates near Q_L 1.8, so the engine takes a secant step on R_E wherever it stays on the match's side of the load; it typically settles in 5 to 8 solves.
 
 Output L-match
 ~~~~~~~~~~~~~~
@@ -88,7 +88,17 @@ A shunt C_m across R_L gives
 
    R_L \parallel \frac{1}{j \omega C_m} = \frac{R_L}{1 + Q_m^2} - j \frac{Q_m R_L}{1 + Q_m^2}, \qquad Q_m = \omega C_m R_L,
 
-so with Q_m = sqrt(R_L / R_E - 1) the real part is R_E and the series reactance Q_m R_E is cancelled by L_m = Q_m R_E / omega. L_m is drawn in the same coil as L0, so the match costs one MIM and no spiral. It can only lower the load, and the engine refuses an R_E at or above R_L.
+so with Q_m = sqrt(R_L / R_E - 1) the real part is R_E and the series reactance Q_m R_E is cancelled by L_m = Q_m R_E / omega. L_m is drawn in the same coil as L0, so the match costs one MIM and no spiral.
+
+Where R_E lies above R_L (low power or a high supply) the match steps up instead. The series coil L0 ends at a node M with a shunt C_m to ground, and a separate match coil L_m runs from M to RFOUT:
+
+.. math::
+
+   Q_m = \sqrt{R_E / R_L - 1}, \qquad L_m = \frac{Q_m R_L}{\omega}, \qquad C_m = \frac{Q_m}{\omega R_E}.
+
+The solver then carries two more states, the voltage on C_m and the current in L_m, whose load is R_L / R_E = 1 / (1 + Q_m^2) in its units. The engine takes the form from the stage without a match and keeps it while R_E, the match and the route settle. An R_E that crosses the load on the way, or one within 1e-6 of it, is refused. tests/test_match.py checks both forms at 48 and 52 ohm against the arithmetic and in an ngspice .ac (Zin within 0.5 % of R_E), and a transient of the ideal step-up stage against the solver's power (within 0.03 %).
+
+The drawn step-up coil is not exactly L_m, so C_m is set to make M real with the drawn coil, its resistance and half of each coil's oxide capacitance. That is where the step-up match gives its largest real part, so the real part at X follows from the coil (sizing.toml, output.r_x_ohm) and C0 restores the reactance.
 
 Feed decap
 ~~~~~~~~~~
@@ -100,6 +110,21 @@ The decap at the cold end of the feed has ten times the feed's admittance at f0,
    \omega C_d = \frac{10}{\omega L_f}, \qquad C_d = \frac{10}{\omega^2 L_f}.
 
 With the 1 nH route, the decap leaves the cold end capacitive at f0, so the feed acts smaller than drawn. For PA35 that raises K from 0.975 to 1.052, which is why the route and decap are inside the solution.
+
+The route and the decap resonate at f0 (route ratio times decap ratio over the feed ratio)^-1/2. Near f0 the class-E network has no solution: at 8.5 dBm and Q_L 2, feed ratios 5, 6 and 8 found none with the fixed ratio of ten. The sizing without an optimiser point therefore raises the decap where needed so that the resonance falls at f0 / 2 or below (design.route_resonance = 0.5, decap ratio at least 4 feed ratio / route ratio, C_d at least 4 / (omega^2 L_route), 8.27 pF at 3.5 GHz with 1 nH). PA35's optimiser point keeps the ratio of ten, with its resonance at 0.76 f0.
+
+Feed ratio and coil Q floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without an optimiser point, lipwend.choice sizes the stage at every feed ratio of 1.5, 2, 3, 4, 5, 6, 8, 11, 16 and 24 and every coil Q floor from the specification's down to 8 in steps of 1, draws each, and keeps the least bounding box. A lower floor gives smaller coils but loses more power in them. Every coil at Q loses R / (omega L) of what flows through it, so the coils lose A / Q of the output power, with
+
+.. math::
+
+   A = Q_L + Q_m + \frac{|I_{f,f_0}|^2 \, \omega L_f}{2 P_{out}},
+
+the series coil (with the step-down match's share, or the step-up coil at the load's current, both Q_m) and the feed's current at f0. The feed's DC loss is left out, because skin effect and crowding put its resistance at f0 at several times its DC value. The sized power is raised by 10 log10((1 - A / Q_spec) / (1 - A / Q)) over the specification's margin, computed again until it settles within 0.005 dB. A floor above the specification's gives no credit. With A = 3.6, near PA35's, a floor of 9 against 12 costs 0.67 dB (tests/test_choice.py).
+
+Each candidate meets the limits in a fixed order: the rating, Ron x Cd, the network itself, the coils' loss, the coils' Q floor at the most resistive corner, the shunt (switch, wiring and coils within 15 % of it), the retune of C0 and the match, and the floorplan. Where no candidate is drawn, the refusal names the furthest limit that any candidate reached, with that candidate's reason and a count per limit.
 
 Peak voltage and the rating
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -11,6 +11,7 @@ from .spec import Spec
 FEED_RATIOS = (1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 11.0, 16.0, 24.0)  # omega L_feed / R_E
 Q_FLOOR_MIN = 8.0  # the optimiser's lower bound
 Q_FLOOR_STEP = 1.0
+ROUTE_RESONANCE = 0.5  # the supply route and the feed decap resonate at f0 / 2 or below
 POWER_STEPS = 8
 POWER_TOLERANCE_DB = 0.005
 
@@ -79,7 +80,8 @@ def powered(spec: Spec, fits: dict | None, feed_ratio: float, floor: float):
     extra = 0.0
     for _ in range(POWER_STEPS):
         trial = replace(spec, design=replace(base, feed_ratio=feed_ratio, coil_q_min=floor,
-                                             loss_margin_db=base.loss_margin_db + extra))
+                                             loss_margin_db=base.loss_margin_db + extra,
+                                             route_resonance=ROUTE_RESONANCE))
         stage, bare, error = size.networks(trial)
         network = stage if stage is not None else bare
         _limit("rating", size.check_rating, trial, network)
@@ -169,7 +171,7 @@ def choose(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger: 
 
 def chosen_spec(spec: Spec, candidate: Candidate) -> Spec:
     design = replace(spec.design, feed_ratio=candidate.feed_ratio, coil_q_min=candidate.coil_q_min,
-                     loss_margin_db=spec.design.loss_margin_db + candidate.extra_db)
+                     loss_margin_db=spec.design.loss_margin_db + candidate.extra_db, route_resonance=ROUTE_RESONANCE)
     return replace(spec, design=design)
 
 

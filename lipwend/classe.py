@@ -375,12 +375,13 @@ class LoadNetwork:
 
 
 def load_network(vdd_v, knee_v, pout_w, f0_hz, q_loaded, feed_ratio=INFINITE, r_load_ohm=None,
-                 route_h=0.0) -> LoadNetwork:
+                 route_h=0.0, route_resonance=0.0) -> LoadNetwork:
     """Class-E stage for fundamental power pout_w into r_load_ohm (R_E itself when None).
 
     route_h is the supply's inductance up to the feed decap, outside the stage. The L-match steps down
     where the stage without it gives R_E below the load and up where above, and keeps that form while R_E,
-    the match and the route settle.
+    the match and the route settle. A route_resonance above 0 raises the decap where needed so that it
+    resonates with the route at that fraction of f0 or below; 0 keeps it at DECAP_RATIO.
     """
     for name, value in (("supply", vdd_v), ("knee voltage", knee_v), ("output power", pout_w),
                         ("f0", f0_hz), ("route inductance", route_h)):
@@ -396,6 +397,9 @@ def load_network(vdd_v, knee_v, pout_w, f0_hz, q_loaded, feed_ratio=INFINITE, r_
         raise SizingError(f"f0 {f0_hz} Hz must be positive")
     if not route_h >= 0:
         raise SizingError(f"route inductance {route_h} H must be 0 or more")
+    if isinstance(route_resonance, bool) or not isinstance(route_resonance, (int, float)) \
+            or not 0 <= route_resonance < 1:
+        raise SizingError(f"route resonance {route_resonance!r} must lie from 0 to below 1 (a fraction of f0)")
     _check_shape(Shape(q_loaded, feed_ratio))
     if r_load_ohm is not None and (isinstance(r_load_ohm, bool) or not isinstance(r_load_ohm, (int, float))
                                    or not r_load_ohm > 0):
@@ -437,7 +441,8 @@ def load_network(vdd_v, knee_v, pout_w, f0_hz, q_loaded, feed_ratio=INFINITE, r_
         # Plain fixed-point steps oscillate near Q_L_MIN, where the match moves K almost as fast as R_E,
         # so a secant step is taken wherever it stays on the match's side of the load.
         built = _next_r_e(tried, r_e, r_load_ohm, form)
-        shape = replace(shape, route_ratio=omega * route_h / built)
+        shape = replace(shape, route_ratio=omega * route_h / built,
+                        decap_ratio=route_decap_ratio(feed_ratio, omega * route_h / built, route_resonance))
         if r_load_ohm is not None:
             shape = replace(shape, match_q=_match_q(built, r_load_ohm), match_up=form == "up")
     else:
@@ -481,6 +486,18 @@ def _next_r_e(tried, r_e, r_load_ohm, form):
         if not inside:
             return r_e
     return aim
+
+
+def route_decap_ratio(feed_ratio, route_ratio, resonance):
+    """Decap admittance over the feed's at f0 that puts the route's resonance with the decap at
+    `resonance` times f0, and at least DECAP_RATIO; DECAP_RATIO where either is 0.
+
+    Normalised, the decap is decap_ratio / feed_ratio and the route route_ratio, so the resonance over f0
+    is (route_ratio decap_ratio / feed_ratio)^-1/2.
+    """
+    if resonance == 0 or route_ratio == 0:
+        return DECAP_RATIO
+    return max(DECAP_RATIO, feed_ratio / (route_ratio * resonance**2))
 
 
 def decap_f(l_feed_h, f0_hz, ratio=DECAP_RATIO):

@@ -41,7 +41,7 @@ def networks(spec: Spec):
     common = (spec.vdd_v, design.knee_v, pout_w, spec.f0_hz, design.q_loaded, design.feed_ratio)
     bare = classe.load_network(*common, None, 0.0)
     try:
-        stage = classe.load_network(*common, spec.load_ohm, design.route_nh * 1e-9)
+        stage = classe.load_network(*common, spec.load_ohm, design.route_nh * 1e-9, design.route_resonance)
     except classe.SizingError as error:
         return None, bare, error
     return stage, bare, None
@@ -57,15 +57,17 @@ def network_at(spec: Spec, r_e_ohm: float) -> classe.LoadNetwork:
     shape again, so its R_E is the one asked for.
     """
     design = spec.design
-    if not 0 < r_e_ohm < spec.load_ohm:
-        raise classe.SizingError(f"R_E {r_e_ohm:.2f} ohm must lie below the load {spec.load_ohm:g} ohm")
+    form = classe.match_form(r_e_ohm, spec.load_ohm)
     omega = 2 * math.pi * spec.f0_hz
-    shape = classe.Shape(design.q_loaded, design.feed_ratio, math.sqrt(spec.load_ohm / r_e_ohm - 1),
-                         omega * design.route_nh * 1e-9 / r_e_ohm)
+    route_ratio = omega * design.route_nh * 1e-9 / r_e_ohm
+    shape = classe.Shape(design.q_loaded, design.feed_ratio, classe._match_q(r_e_ohm, spec.load_ohm), route_ratio,
+                         classe.route_decap_ratio(design.feed_ratio, route_ratio, design.route_resonance),
+                         match_up=form == "up")
     k_load = classe.figures(classe.solve(shape)).k_load
     swing = spec.vdd_v - design.knee_v
     return classe.load_network(spec.vdd_v, design.knee_v, k_load * swing**2 / r_e_ohm, spec.f0_hz,
-                               design.q_loaded, design.feed_ratio, spec.load_ohm, design.route_nh * 1e-9)
+                               design.q_loaded, design.feed_ratio, spec.load_ohm, design.route_nh * 1e-9,
+                               design.route_resonance)
 
 
 def at_point(spec: Spec, point: dict) -> Spec:
@@ -103,23 +105,15 @@ def check_ron_cd(spec: Spec, network: classe.LoadNetwork, fits: dict):
             f"shunt and the Ron budget allow at {network.f0_hz / 1e9:g} GHz; lower f0 or the power")
 
 
-def check_match(spec: Spec, bare: classe.LoadNetwork):
-    if not bare.r_e_ohm < spec.load_ohm:
-        raise classe.SizingError(
-            f"R_E {bare.r_e_ohm:.2f} ohm for {10 * math.log10(bare.pout_w / 1e-3):.2f} dBm is not below the "
-            f"load {spec.load_ohm:g} ohm; the L-match only lowers the load, so raise the power, lower the supply "
-            "or raise the feed ratio")
-
-
 def screen(spec: Spec, fits: dict | None = None) -> classe.LoadNetwork:
     """The sized stage, or a refusal for the first physical limit that the specification breaks: the
-    switch rating at the highest supply, then Ron x Cd at f0 (skipped without fits), then the match."""
+    switch rating at the highest supply, then Ron x Cd at f0 (skipped without fits), then the network
+    itself (a class-E solution with its match on the same side of the load)."""
     stage, bare, error = networks(spec)
     network = stage if stage is not None else bare
     check_rating(spec, network)
     if fits is not None:
         check_ron_cd(spec, network, fits)
-    check_match(spec, bare)
     if error is not None:
         raise error
     return stage

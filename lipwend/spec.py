@@ -28,6 +28,7 @@ class Design:
     mim_unit_max_um: float = 20.0
     coil_q_min: float = 12.0
     coil_w_max_um: float = 12.0
+    route_resonance: float = 0.0  # route with the feed decap, over f0; 0 keeps the decap at ten times the feed
 
 
 @dataclass(frozen=True)
@@ -114,6 +115,7 @@ DESIGN = {
     "mim_unit_max_um": (1.14, 75),
     "coil_q_min": (0, 100),
     "coil_w_max_um": (2.0, 30),
+    "route_resonance": (None, 1),
 }
 DRIVER = {
     "bias_v": (None, None),  # the sizing refuses a bias outside the model's range, naming it
@@ -228,6 +230,8 @@ def load(path) -> Spec:
         raise SpecError(f"{path}: supply.tolerance_pct must not be negative")
     if design.route_nh < 0:
         raise SpecError(f"{path}: design.route_nh must not be negative")
+    if design.route_resonance < 0:
+        raise SpecError(f"{path}: design.route_resonance must not be negative")
     if design.gate_bias_v >= design.gate_high_v:
         raise SpecError(f"{path}: design.gate_bias_v must lie below design.gate_high_v")
     if not 0 <= design.knee_v < values["vdd_v"] * (1 - values["tolerance_pct"] / 100):

@@ -214,3 +214,25 @@ def test_bad_switch_inputs(pa35_like):
 def test_bad_decap_inputs(args):
     with pytest.raises(classe.SizingError, match="decap"):
         classe.decap_f(*args)
+
+
+# ROUTE AND DECAP
+
+# 5 / (0.88 x 0.5^2) = 22.727; a low feed keeps the floor of 10, and 0 turns the rule off
+@pytest.mark.parametrize("feed, route, resonance, expected", [
+    (5.0, 0.88, 0.5, 22.7273), (1.0, 0.88, 0.5, 10.0), (5.0, 0.88, 0.0, 10.0), (5.0, 0.0, 0.5, 10.0)])
+def test_route_decap_ratio_by_hand(feed, route, resonance, expected):
+    assert classe.route_decap_ratio(feed, route, resonance) == pytest.approx(expected, rel=1e-5)
+
+
+# the decap then resonates with 1 nH of route at f0 / 2: C = 4 / (omega^2 L_route)
+def test_decap_resonates_with_the_route_at_half_f0():
+    network = classe.load_network(0.7, 0.15, 0.00916, 3.5e9, 2.0, 5.0, 50, 1e-9, 0.5)
+    resonance = 1 / (2 * math.pi * math.sqrt(1e-9 * network.c_decap_f))
+    assert resonance == pytest.approx(1.75e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("resonance", [-0.1, 1.0, True, "half"])
+def test_garbled_route_resonance_is_refused(resonance):
+    with pytest.raises(classe.SizingError, match="route resonance"):
+        classe.load_network(0.7, 0.15, 0.00916, 3.5e9, 2.0, 5.0, 50, 1e-9, resonance)

@@ -121,7 +121,7 @@ def size_command(tmp_path, spec_path):
                      "--limits", str(ROOT / "signoff" / "pa35.limits.toml"), "--workers", "4"])
 
 
-# Rating and supply are refused before any sweep; Ron x Cd and the match after the sweeps, whose work
+# Rating and supply are refused before any sweep; Ron x Cd and the coils after the sweeps, whose work
 # files stay in the build folder.
 @pytest.mark.parametrize("edits, message, swept", [
     ([("vds_max_v = 3.0", "vds_max_v = 2.5")],
@@ -132,7 +132,7 @@ def size_command(tmp_path, spec_path):
     ([("vdd_v = 0.700", "vdd_v = 0.738")], "supply 0.738 V of the specification differs from the tt corner's 0.7 V",
      False),
     ([("f_high_hz = 3.8e9\nf0_hz = 3.5e9", "f_high_hz = 15e9\nf0_hz = 14e9")], "switch Ron x Cd", True),
-    ([("pout_dbm = 5 ", "pout_dbm = 1 ")], "is not below the load 50 ohm", True),
+    ([("coil_w_max_um = 16", "coil_w_max_um = 2.5")], "stops at coil_q", True),
 ])
 def test_refused_specification_writes_nothing(tmp_path, capsys, edits, message, swept):
     assert size_command(tmp_path, variant(tmp_path, *edits)) == 2
@@ -158,18 +158,34 @@ RESISTIVE = {"tt": fit("tt", 9e5, 0.3), "ss_hot": fit("ss_hot", 9e5, 0.3)}
 GOOD = {"tt": fit("tt", 1665.2, 0.3), "ss_hot": fit("ss_hot", 2494.4, 0.3)}
 
 
-@pytest.mark.parametrize("rating, ron_cd, match, message", [
+# At 2 dBm and a feed ratio of 6 the stage alone steps up from 50.0 ohm, and the step-up match and the route
+# pull R_E back under the load, so no form settles.
+CROSSING = {"pout_dbm": 2.0}
+CROSSING_DESIGN = {"feed_ratio": 6.0, "route_resonance": 0.5}
+
+
+@pytest.mark.parametrize("rating, ron_cd, network, message", [
     (True, True, True, "exceeds the rating"),
     (False, True, True, "switch Ron x Cd"),
-    (False, False, True, "is not below the load"),
+    (False, False, True, "crossed the load"),
     (True, False, False, "exceeds the rating"),
     (False, True, False, "switch Ron x Cd"),
 ])
-def test_first_broken_limit_is_named(shipped, rating, ron_cd, match, message):
-    broken = edited(shipped, design={"vds_max_v": 2.5} if rating else None,
-                    **({"pout_dbm": 1.0} if match else {}))
+def test_first_broken_limit_is_named(shipped, rating, ron_cd, network, message):
+    design = (CROSSING_DESIGN if network else {}) | ({"vds_max_v": 2.5} if rating else {})
+    broken = edited(shipped, design=design or None, **(CROSSING if network else {}))
     with pytest.raises(classe.SizingError, match=message):
         size.screen(broken, RESISTIVE if ron_cd else GOOD)
+
+
+# Without the decap raised for the route, 1 dBm at a feed ratio of 2 puts R_E near 10 omega L_route / 2,
+# where the route resonates with the decap at f0 and no class-E solution exists.
+def test_low_power_steps_up(shipped):
+    with pytest.raises(classe.SizingError, match="no class-E solution"):
+        size.screen(edited(shipped, pout_dbm=1.0), GOOD)
+    network = size.screen(edited(shipped, pout_dbm=1.0, design={"route_resonance": 0.5}), GOOD)
+    assert network.match_form == "up" and network.r_e_ohm > shipped.load_ohm
+    assert network.c_decap_f == pytest.approx(4 / ((2 * math.pi * 3.5e9) ** 2 * 1e-9), rel=1e-9)
 
 
 def test_no_limit_broken(shipped):
@@ -189,7 +205,7 @@ def test_supply_just_inside_the_rating_passes_it(shipped):
 def test_one_volt_is_refused_for_the_rating_not_the_match(shipped):
     high = edited(shipped, vdd_v=1.0)
     stage, bare, error = size.networks(high)
-    assert bare.r_e_ohm > high.load_ohm  # the match alone would refuse it too
+    assert bare.r_e_ohm > high.load_ohm  # a step-up match
     with pytest.raises(classe.SizingError, match=r"peak drain voltage 3\.864 V at supply 1\.050 V"):
         size.screen(high)
 
