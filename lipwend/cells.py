@@ -4,6 +4,7 @@ from dataclasses import dataclass, asdict
 
 from .layout.mos import fingers_of
 from .layout.tech import nm
+from .spiral import Coil
 
 
 @dataclass(frozen=True)
@@ -97,20 +98,54 @@ def cmim_array(target_ff, unit_max_um):
 
 @dataclass(frozen=True)
 class OutputCell:
-    """Class-E output stage: the switch cell, the feed coil with its decap, the series coil, C0 and the L-match MIM."""
+    """Class-E output stage: the switch cell, the feed coil with its decap, the series coil, C0 and the L-match.
+
+    Without a match coil the L-match is the MIM at RFOUT and the series coil's inductance. With one, the
+    series coil ends on M, the MIM sits at M and the match coil steps up from M to RFOUT.
+    """
 
     switch: SwitchCell
     feed: object  # spiral.Coil, from VDD (LA) to the drain (LB)
-    series: object  # spiral.Coil, from X (LA) to RFOUT (LB)
+    series: object  # spiral.Coil, from X (LA) to RFOUT (LB), or to M with a match coil
     decap: tuple  # (plates, side um), VDD to VSS
     c0: tuple  # drain to X
-    c_match: tuple  # RFOUT to VSS
-    pitch_um: float  # centre pitch of the two coils
+    c_match: tuple  # RFOUT to VSS, or M to VSS with a match coil
+    pitch_um: float  # centre pitch of the feed and series coils
     decap_columns: int = 3
     ind_margin_um: float = 2.0
+    match: object = None  # spiral.Coil, from M (LA) to RFOUT (LB)
+    match_pitch_um: float = 0.0  # centre pitch of the series and match coils
 
     name: str = "pa35_output"
     ports: tuple = ("G", "VDD", "RFOUT", "VSS")
+
+    def __post_init__(self):
+        for key in ("feed", "series", "match"):
+            value = getattr(self, key)
+            if not isinstance(value, Coil) and not (key == "match" and value is None):
+                raise ValueError(f"{self.name}: {key} must be a spiral.Coil, not {type(value).__name__}")
+        for key in ("decap", "c0", "c_match"):
+            value = getattr(self, key)
+            if not isinstance(value, tuple) or len(value) != 2:
+                raise ValueError(f"{self.name}: {key} must be (plates, side um), not {value!r}")
+            units, side = value
+            if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+                raise ValueError(f"{self.name}: {key} needs a whole number of plates from 1, not {units!r}")
+            if not isinstance(side, (int, float)) or not side > 0:
+                raise ValueError(f"{self.name}: {key} plate side must be positive, not {side!r}")
+        if isinstance(self.decap_columns, bool) or not isinstance(self.decap_columns, int) or self.decap_columns < 1:
+            raise ValueError(f"{self.name}: decap_columns must be a whole number from 1, not {self.decap_columns!r}")
+        for key in ("pitch_um", "match_pitch_um", "ind_margin_um"):
+            value = getattr(self, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+                raise ValueError(f"{self.name}: {key} must be zero or more um, not {value!r}")
+        if self.match is None and self.match_pitch_um:
+            raise ValueError(f"{self.name}: match_pitch_um is {self.match_pitch_um} um but there is no match coil")
+
+    @property
+    def series_end(self):
+        """Node at the series coil's LB lead: RFOUT, or M with a match coil."""
+        return "RFOUT" if self.match is None else "M"
 
 
 def coil_line(name, la, lb, sub, coil):
@@ -130,11 +165,13 @@ def output_netlist(cell: OutputCell, source: str) -> str:
         f".subckt {cell.name} {' '.join(cell.ports)}",
         f"X1 D G VSS {cell.switch.name}",
         coil_line("XLFEED", "VDD", "D", "VSS", cell.feed),
-        coil_line("XLSERIES", "X", "RFOUT", "VSS", cell.series),
+        coil_line("XLSERIES", "X", cell.series_end, "VSS", cell.series),
     ]
+    if cell.match is not None:
+        lines.append(coil_line("XLMATCH", "M", "RFOUT", "VSS", cell.match))
     lines += mim_lines("XCD", "VDD", "VSS", *cell.decap)
     lines += mim_lines("XC0", "D", "X", *cell.c0)
-    lines += mim_lines("XCM", "RFOUT", "VSS", *cell.c_match)
+    lines += mim_lines("XCM", cell.series_end, "VSS", *cell.c_match)
     lines += [".ends", ""]
     return "\n".join(lines)
 

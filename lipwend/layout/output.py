@@ -1,10 +1,12 @@
-"""pa35_output: the switch cell, the feed coil and its decap, the series coil with C0, and the L-match MIM."""
+"""pa35_output: the switch cell, the feed coil and its decap, the series coil with C0, the L-match MIM and coil."""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 
+from .. import spiral
 from ..cells import OutputCell
 from .coil import draw_coil, via_rows
 from .mim import draw_mim, plate_pitch
@@ -20,6 +22,20 @@ GAP = 6000  # between blocks of the bottom strip
 
 COUPLING_MAX = 0.02  # |k| of any pair of coils, the placer's rule
 PITCH_STEP = 1.0  # um
+PITCH_STEPS = 2000  # coupling search, steps of PITCH_STEP
+FLOORPLAN_DRAWS = 8
+
+
+class RoomError(ValueError):
+    """A part without room at the drawn pitch; `extra_um` more of `field` (a pitch of OutputCell) gives it room."""
+
+    def __init__(self, message, part, field, extra_um):
+        super().__init__(message)
+        self.part, self.field, self.extra_um = part, field, extra_um
+
+
+class FloorplanError(ValueError):
+    pass
 
 
 def coil_centres(feed, series, margin_um, pitch_um):
@@ -28,18 +44,105 @@ def coil_centres(feed, series, margin_um, pitch_um):
     return (0.0, 0.0), (pitch_um, lift)
 
 
+def ind_pitch(first, second, margin_um):
+    """Least whole-um pitch that keeps two IND regions TM2.b apart."""
+    return math.ceil((first.outer + second.outer) / 2 + 2 * margin_um + TM2_SPACE / 1000)
+
+
+def least_pitch(start, coupled, what):
+    """Least pitch from `start` on the PITCH_STEP grid at which every |k| that coupled(pitch) gives meets the rule."""
+    pitch = float(start)
+    for _ in range(PITCH_STEPS):
+        try:
+            values = coupled(pitch)
+        except spiral.SpiralError as error:
+            raise FloorplanError(f"{what} at {pitch:g} um: {error}") from None
+        if all(abs(k) <= COUPLING_MAX for k in values):
+            return pitch, values
+        pitch += PITCH_STEP
+    raise FloorplanError(f"no pitch within {PITCH_STEPS * PITCH_STEP:g} um brings {what} to |k| <= {COUPLING_MAX}")
+
+
 def coil_pitch(feed, series, margin_um=2.0):
     """Least centre pitch, on a 1 um step, that keeps the IND regions apart and |k| at the coupling rule."""
-    from .. import spiral
-
-    pitch = math.ceil((feed.outer + series.outer) / 2 + 2 * margin_um + TM2_SPACE / 1000)
-    for _ in range(2000):
+    def coupled(pitch):
         (xa, ya), (xb, yb) = coil_centres(feed, series, margin_um, pitch)
-        k = spiral.coupling(feed, xa, ya, series, xb, yb)
-        if abs(k) <= COUPLING_MAX:
-            return float(pitch), k
-        pitch += PITCH_STEP
-    raise ValueError(f"no pitch within 2000 um brings the coils to |k| <= {COUPLING_MAX}")
+        return [spiral.coupling(feed, xa, ya, series, xb, yb)]
+
+    pitch, (k,) = least_pitch(ind_pitch(feed, series, margin_um), coupled, "the feed and series coils")
+    return pitch, k
+
+
+def placed_coils(cell: OutputCell) -> dict:
+    """Every coil of the cell with its centre, um, relative to the feed's, as draw_output places them."""
+    checked(cell)
+    feed = cell.feed
+    placed = {"feed": (feed, 0.0, 0.0),
+              "series": (cell.series, cell.pitch_um, (cell.series.outer - feed.outer) / 2)}
+    if cell.match is not None:
+        placed["match"] = (cell.match, cell.pitch_um + cell.match_pitch_um, (cell.match.outer - feed.outer) / 2)
+    return placed
+
+
+def couplings(cell: OutputCell) -> dict:
+    """k of every coil pair as placed, keyed by the coils' names in the order feed, series, match."""
+    placed = list(placed_coils(cell).items())
+    table = {}
+    for index, (first, (coil_a, xa, ya)) in enumerate(placed):
+        for second, (coil_b, xb, yb) in placed[index + 1:]:
+            table[first, second] = spiral.coupling(coil_a, xa, ya, coil_b, xb, yb)
+    return table
+
+
+def checked(cell: OutputCell) -> OutputCell:
+    """The cell if its pitches can be drawn; a match coil without a positive pitch is refused."""
+    if not isinstance(cell, OutputCell):
+        raise ValueError(f"an output cell must be an OutputCell, not {type(cell).__name__}")
+    if not cell.pitch_um > 0:
+        raise ValueError(f"{cell.name}: pitch_um is {cell.pitch_um} um; floorplan sets it")
+    if cell.match is not None and not cell.match_pitch_um > 0:
+        raise ValueError(f"{cell.name}: the match coil needs a positive match_pitch_um, not {cell.match_pitch_um} "
+                         "um; floorplan sets it")
+    return cell
+
+
+def floorplan(cell: OutputCell) -> OutputCell:
+    """The cell at the least pitches on the PITCH_STEP grid that meet the coupling rule and give every part room.
+
+    The pitches given in the cell are not read. A draw that finds a part short raises RoomError with the
+    extra um, which becomes a floor for that pitch, and the couplings are searched again from the floors.
+    """
+    if not isinstance(cell, OutputCell):
+        raise ValueError(f"an output cell must be an OutputCell, not {type(cell).__name__}")
+
+    def series_pairs(pitch):
+        return couplings(replace(cell, pitch_um=pitch, match=None, match_pitch_um=0.0)).values()
+
+    def match_pairs(placed, pitch):
+        table = couplings(replace(placed, match_pitch_um=pitch))
+        return [k for pair, k in table.items() if "match" in pair]
+
+    margin = cell.ind_margin_um
+    floors = {"pitch_um": ind_pitch(cell.feed, cell.series, margin)}
+    if cell.match is not None:
+        floors["match_pitch_um"] = ind_pitch(cell.series, cell.match, margin)
+    short = None
+    for _ in range(FLOORPLAN_DRAWS):
+        pitch, _ = least_pitch(floors["pitch_um"], series_pairs, "the feed and series coils")
+        placed = replace(cell, pitch_um=pitch, match_pitch_um=0.0)
+        if cell.match is not None:
+            match_pitch, _ = least_pitch(floors["match_pitch_um"], lambda value: match_pairs(placed, value),
+                                         "the match coil and the others")
+            placed = replace(placed, match_pitch_um=match_pitch)
+        try:
+            draw_output(placed)
+        except RoomError as error:
+            steps = math.ceil(error.extra_um / PITCH_STEP - 1e-9)
+            floors[error.field] = getattr(placed, error.field) + PITCH_STEP * max(steps, 1)
+            short = error
+            continue
+        return placed
+    raise FloorplanError(f"{cell.name}: the {short.part} has no room after {FLOORPLAN_DRAWS} draws ({short})")
 
 
 def tv2_array(canvas, box):
@@ -78,7 +181,13 @@ def mim_block(canvas, left, top, side, units, columns):
     return bars, bottoms
 
 
+def room(short_nm, part, field, message):
+    if short_nm > 0:
+        raise RoomError(message, part, field, short_nm / 1000)
+
+
 def draw_output(cell: OutputCell) -> db.Layout:
+    checked(cell)
     layout = new_layout()
     top = layout.create_cell(cell.name)
     canvas = Canvas(layout, top)
@@ -131,20 +240,29 @@ def draw_output(cell: OutputCell) -> db.Layout:
     series_y = snap(bus_top + LEAD + nm(series.outer) // 2 + margin)
     feed_ports = draw_coil(canvas, feed, feed_x, feed_y, LEAD / 1000, cell.ind_margin_um)
     series_ports = draw_coil(canvas, series, series_x, series_y, LEAD / 1000, cell.ind_margin_um)
-    if feed_ports.ind.right + TM2_SPACE > series_ports.ind.left:
-        raise ValueError(f"coil pitch {cell.pitch_um} um overlaps the IND regions")
-    if series_ports.la.left < drain_pad.right:
-        raise ValueError(f"coil pitch {cell.pitch_um} um puts the series coil's drain lead over the switch")
+    room(feed_ports.ind.right + TM2_SPACE - series_ports.ind.left, "series coil", "pitch_um",
+         f"coil pitch {cell.pitch_um} um overlaps the IND regions")
+    room(drain_pad.right - series_ports.la.left, "series coil's drain lead", "pitch_um",
+         f"coil pitch {cell.pitch_um} um puts the series coil's drain lead over the switch")
 
-    # SERIES BRANCH: C0 LEFT OF THE SERIES COIL, ITS BOTTOM PLATE (X) UP TO LA, LB ONTO THE L-MATCH MIM
+    # MATCH COIL RIGHT OF THE SERIES COIL, LEADS DOWN
+    match_ports = None
+    if cell.match is not None:
+        match_x = snap(series_x + nm(cell.match_pitch_um))
+        match_y = snap(bus_top + LEAD + nm(cell.match.outer) // 2 + margin)
+        match_ports = draw_coil(canvas, cell.match, match_x, match_y, LEAD / 1000, cell.ind_margin_um)
+        room(series_ports.ind.right + TM2_SPACE - match_ports.ind.left, "match coil", "match_pitch_um",
+             f"match pitch {cell.match_pitch_um} um overlaps the IND regions of the series and match coils")
+
+    # SERIES BRANCH: C0 LEFT OF THE SERIES COIL, ITS BOTTOM PLATE (X) UP TO LA, LB ONTO THE L-MATCH MIM (RFOUT OR M)
     x_lead, out_lead = series_ports.la, series_ports.lb
     c0_units, c0_side = cell.c0
     c0_width = (c0_units - 1) * plate_pitch(nm(c0_side)) + nm(c0_side) + 2 * M5_OVER_MIM
     c0_left = snap(x_lead.left - GAP - c0_width)
     c0_bars, c0_bottoms = mim_block(canvas, c0_left, bus_bottom - GAP, nm(c0_side), c0_units, c0_units)
     c0_bar, c0_plate = c0_bars[0], c0_bottoms[0]
-    if c0_bar.left < drain_pad.right + GAP:
-        raise ValueError(f"coil pitch {cell.pitch_um} um leaves no room for C0 beside the switch")
+    room(drain_pad.right + GAP - c0_bar.left, "C0", "pitch_um",
+         f"coil pitch {cell.pitch_um} um leaves no room for C0 beside the switch")
 
     bus = canvas.box("TopMetal2", feed_ports.lb.left, bus_bottom, c0_bar.left + ROUTE, bus_top)
     canvas.box("TopMetal2", drain_pad.left, drain_pad.top - 1000, drain_pad.left + ROUTE, bus_bottom)
@@ -172,13 +290,25 @@ def draw_output(cell: OutputCell) -> db.Layout:
     match_bar = match_bars[0]
     canvas.box("TopMetal2", out_lead.left, match_bar.bottom, out_lead.right, out_lead.top)
     tv2_array(canvas, db.Box(out_lead.left, match_bar.bottom, out_lead.right, match_bar.top))
-    canvas.pin("TopMetal1", "RFOUT", db.Box(match_bar.right - PAD, match_bar.bottom, match_bar.right, match_bar.top))
+    if match_ports is None:
+        canvas.pin("TopMetal1", "RFOUT", db.Box(match_bar.right - PAD, match_bar.bottom, match_bar.right,
+                                                match_bar.top))
+    else:
+        step_up = canvas.box("TopMetal2", out_lead.left, bus_bottom, match_ports.la.right, bus_top)
+        canvas.label("TopMetal2", "M", step_up.center().x, step_up.center().y)
+        end = match_ports.lb
+        pad = db.Box(end.left, bus_bottom, end.right, bus_top)
+        canvas.box("TopMetal2", end.left, pad.bottom, end.right, end.top)
+        canvas.box("TopMetal1", pad.left, pad.bottom, pad.right, pad.top)
+        tv2_array(canvas, pad)
+        canvas.pin("TopMetal1", "RFOUT", pad)
 
     # VSS: SOURCE BUS UP TO METAL5, ONE RAIL UNDER EVERY BOTTOM PLATE
     source = db.Region(switch.shapes(layout.layer(10, 0))).merged().interacting(db.Region(pins["VSS"])).bbox()
     tap = db.Box(source.left + 1000, source.bottom, source.right - 2000, source.top)
     stack(canvas, tap, 2, 5)
-    lowest = min(box.bottom for box in bottoms + match_bottoms + [tap])
+    # the rail must pass under C0 too, whose bottom plate is X
+    lowest = min(box.bottom for box in bottoms + c0_bottoms + match_bottoms + [tap])
     rail = db.Box(decap_left, lowest - GAP - RAIL, match_bottoms[0].right, lowest - GAP)
     canvas.box("Metal5", rail.left, rail.bottom, rail.right, rail.top)
     for plate in bottoms + match_bottoms + [tap]:

@@ -1,0 +1,178 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import load_case
+from lipwend import cells, size, spiral
+from lipwend.layout import output, tech
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = load_case(ROOT / "tests" / "cases" / "floorplan" / "cells.py", "floorplan_cells")
+
+
+@pytest.fixture(scope="module")
+def no_room():
+    return output.floorplan(CASES.no_room())
+
+
+@pytest.fixture(scope="module")
+def step_up():
+    return output.floorplan(CASES.step_up())
+
+
+def texts(layout, cell, layer):
+    shapes = cell.shapes(layout.layer(*tech.LAYERS[layer]))
+    return {shape.text_string: shape.text_pos for shape in shapes.each() if shape.is_text()}
+
+
+# ROOM BESIDE THE SWITCH
+
+def test_coil_pitch_leaves_no_room_for_c0():
+    cell = CASES.no_room()
+    pitch, _ = output.coil_pitch(cell.feed, cell.series)
+    with pytest.raises(output.RoomError, match="no room for C0") as error:
+        output.draw_output(replace(cell, pitch_um=pitch))
+    assert error.value.part == "C0" and error.value.field == "pitch_um" and error.value.extra_um > 1
+
+
+def test_floorplan_gives_c0_room_at_the_least_pitch(no_room):
+    output.draw_output(no_room)
+    assert no_room.pitch_um > output.coil_pitch(no_room.feed, no_room.series)[0]
+    with pytest.raises(output.RoomError, match="no room for C0") as error:
+        output.draw_output(replace(no_room, pitch_um=no_room.pitch_um - output.PITCH_STEP))
+    assert 0 < error.value.extra_um <= output.PITCH_STEP
+
+
+def test_committed_sizing_is_placed_at_its_own_pitch():
+    cell = size.output_cell(size.read_sizing(ROOT / "design" / "pa35" / "sizing.toml"))
+    assert output.floorplan(replace(cell, pitch_um=0.0)) == cell
+
+
+# COUPLING RULE
+
+def test_three_coils_give_three_pairs_within_the_rule(step_up):
+    table = output.couplings(step_up)
+    assert set(table) == {("feed", "series"), ("feed", "match"), ("series", "match")}
+    assert all(abs(k) <= output.COUPLING_MAX for k in table.values())
+
+
+@pytest.mark.parametrize("field, pair", [("pitch_um", ("feed", "series")), ("match_pitch_um", ("series", "match"))])
+def test_one_um_closer_breaks_the_rule(step_up, field, pair):
+    assert abs(output.couplings(step_up)[pair]) <= output.COUPLING_MAX
+    closer = replace(step_up, **{field: getattr(step_up, field) - output.PITCH_STEP})
+    assert abs(output.couplings(closer)[pair]) > output.COUPLING_MAX
+
+
+def test_couplings_follow_the_drawn_centres(step_up):
+    # the feed and match coils are two pitches apart, the series and match coils one
+    feed, series, match = step_up.feed, step_up.series, step_up.match
+    lift = (match.outer - feed.outer) / 2
+    far = spiral.coupling(feed, 0, 0, match, step_up.pitch_um + step_up.match_pitch_um, lift)
+    near = spiral.coupling(series, 0, (series.outer - feed.outer) / 2, match, step_up.match_pitch_um, lift)
+    table = output.couplings(step_up)
+    assert table["feed", "match"] == pytest.approx(far, rel=1e-9)
+    assert table["series", "match"] == pytest.approx(near, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [([0.03, 0.01], [0.01, 0.03]), ([0.01, 0.03], [0.03, 0.01])])
+def test_least_pitch_waits_for_the_worst_pair(values):
+    # either pair may be the one over the rule; the pitch is where both meet it
+    table = {10.0: values[0], 11.0: values[1], 12.0: [0.02, -0.02]}
+    assert output.least_pitch(10, lambda pitch: table[pitch], "two pairs")[0] == 12.0
+
+
+def test_ind_regions_one_um_closer_than_tm2_b(step_up):
+    least = output.ind_pitch(step_up.series, step_up.match, step_up.ind_margin_um)
+    output.draw_output(replace(step_up, match_pitch_um=float(least)))
+    with pytest.raises(output.RoomError, match="overlaps the IND regions") as error:
+        output.draw_output(replace(step_up, match_pitch_um=least - output.PITCH_STEP))
+    assert error.value.field == "match_pitch_um"
+
+
+def test_no_coupling_within_the_search_fails():
+    with pytest.raises(output.FloorplanError, match="no pitch within"):
+        output.least_pitch(10, lambda pitch: [0.5], "a stuck pair")
+
+
+def test_part_never_given_room_is_named(monkeypatch):
+    def short(cell):
+        raise output.RoomError("stand-in", "C0", "pitch_um", 0.5)
+
+    monkeypatch.setattr(output, "draw_output", short)
+    with pytest.raises(output.FloorplanError, match="the C0 has no room after"):
+        output.floorplan(CASES.no_room())
+
+
+# STEP-UP DRAWING
+
+def test_step_up_labels_m_and_moves_rfout(step_up):
+    # RFOUT lands under the match coil's LB lead, right of the coil's centre
+    layout = output.draw_output(step_up)
+    top = layout.cell(step_up.name)
+    assert "M" in texts(layout, top, "TopMetal2.text")
+    rfout = texts(layout, top, "TopMetal1.text")["RFOUT"]
+    centres = top.shapes(layout.layer(*tech.LAYERS["TEXT"])).each()
+    match_x = max(shape.text_pos.x for shape in centres if shape.is_text() and shape.text_string == "inductor2")
+    assert match_x < rfout.x < match_x + tech.nm(step_up.match.s + step_up.match.w)
+
+
+# NETLIST
+
+def test_netlist_without_match_coil():
+    cell = replace(CASES.no_room(), pitch_um=211.0)
+    lines = cells.output_netlist(cell, "case").splitlines()
+    assert lines[1] == ".subckt pa35_output G VDD RFOUT VSS"
+    assert lines[2] == "X1 D G VSS pa35_switch"
+    assert lines[4].startswith("XLSERIES X RFOUT VSS inductor2 ")
+    assert not any(line.startswith("XLMATCH") for line in lines)
+    assert [line.split()[1:3] for line in lines if line.startswith("XCM")] == [["RFOUT", "VSS"]] * 3
+
+
+def test_netlist_with_match_coil(step_up):
+    lines = cells.output_netlist(step_up, "case").splitlines()
+    assert lines[1] == ".subckt pa35_output G VDD RFOUT VSS"
+    assert lines[2] == "X1 D G VSS pa35_switch"
+    assert lines[4].startswith("XLSERIES X M VSS inductor2 ")
+    assert lines[5] == "XLMATCH M RFOUT VSS inductor2 w=10u s=2u d=70.1u nr_r=2"
+    assert [line.split()[1:3] for line in lines if line.startswith("XCM")] == [["M", "VSS"]] * 2
+
+
+# GARBLED CELLS
+
+@pytest.mark.parametrize("pitch", [0.0, -3.0])
+def test_match_coil_without_a_positive_pitch_is_refused(step_up, pitch):
+    if pitch < 0:
+        with pytest.raises(ValueError, match="match_pitch_um must be zero or more"):
+            replace(step_up, match_pitch_um=pitch)
+        return
+    cell = replace(step_up, match_pitch_um=pitch)
+    with pytest.raises(ValueError, match="needs a positive match_pitch_um"):
+        output.draw_output(cell)
+    with pytest.raises(ValueError, match="needs a positive match_pitch_um"):
+        output.couplings(cell)
+
+
+def test_unplaced_cell_is_refused():
+    with pytest.raises(ValueError, match="pitch_um is 0.0 um; floorplan sets it"):
+        output.draw_output(CASES.no_room())
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"c0": (-1, 16.0)}, "c0 needs a whole number of plates from 1"),
+    ({"c_match": (0, 15.0)}, "c_match needs a whole number of plates from 1"),
+    ({"decap": (6,)}, "decap must be"),
+    ({"c0": (3, 0.0)}, "c0 plate side must be positive"),
+    ({"decap_columns": 0}, "decap_columns"),
+    ({"match": "coil"}, "match must be a spiral.Coil"),
+    ({"series": None}, "series must be a spiral.Coil"),
+    ({"match_pitch_um": 120.0}, "no match coil"),
+])
+def test_garbled_cell_is_refused(change, message):
+    with pytest.raises(ValueError, match=message):
+        replace(CASES.no_room(), **change)
+
+
+def test_floorplan_refuses_what_is_not_a_cell():
+    with pytest.raises(ValueError, match="must be an OutputCell"):
+        output.floorplan({"feed": None})
