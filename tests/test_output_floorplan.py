@@ -1,14 +1,17 @@
 from dataclasses import replace
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from conftest import load_case
-from lipwend import cells, size, spiral
+from lipwend import cells, corners, ownextract, size, spiral
 from lipwend.layout import output, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = load_case(ROOT / "tests" / "cases" / "floorplan" / "cells.py", "floorplan_cells")
+TYPICAL = next(corner for corner in corners.load_corners(ROOT / "signoff" / "pa35.limits.toml") if corner.name == "tt")
+NAMES = {"feed": "XLFEED", "series": "XLSERIES", "match": "XLMATCH"}
 
 
 @pytest.fixture(scope="module")
@@ -104,6 +107,22 @@ def test_part_never_given_room_is_named(monkeypatch):
         output.floorplan(CASES.no_room())
 
 
+def vss_plates(cell):
+    """MIM plates of the top cell over the Metal5 that the VSS pin is on."""
+    layout = output.draw_output(cell)
+    top = layout.cell(cell.name)
+    metal5 = db.Region(top.shapes(layout.layer(*tech.LAYERS["Metal5"]))).merged()
+    pin = texts(layout, top, "Metal5.text")["VSS"]
+    rail = metal5.interacting(db.Region(db.Box(pin.x - 1, pin.y - 1, pin.x + 1, pin.y + 1)))
+    return db.Region(top.shapes(layout.layer(*tech.LAYERS["MIM"]))).interacting(rail).count()
+
+
+def test_vss_rail_passes_under_a_deep_c0(no_room):
+    # C0 deeper than the decap and the L-match MIM: its bottom plate (X) must stay off the rail
+    deep = replace(no_room, decap=(2, 10.0), c_match=(1, 10.0))
+    assert vss_plates(deep) == 3
+
+
 # STEP-UP DRAWING
 
 def test_step_up_labels_m_and_moves_rfout(step_up):
@@ -115,6 +134,26 @@ def test_step_up_labels_m_and_moves_rfout(step_up):
     centres = top.shapes(layout.layer(*tech.LAYERS["TEXT"])).each()
     match_x = max(shape.text_pos.x for shape in centres if shape.is_text() and shape.text_string == "inductor2")
     assert match_x < rfout.x < match_x + tech.nm(step_up.match.s + step_up.match.w)
+
+
+def test_own_extraction_of_the_step_up_cell(step_up, tmp_path):
+    gds = output.write(step_up, tmp_path)
+    schematic = tmp_path / f"{step_up.name}.spice"
+    schematic.write_text(cells.output_netlist(step_up, "case"))
+    found = ownextract.extract_cell(gds, step_up.name, schematic, tmp_path / "own", TYPICAL,
+                                    probed=("D", "X", "M", "RFOUT", "VDD", "G"))
+    assert sorted(placed.name for placed in found.placed) == ["XLFEED", "XLMATCH", "XLSERIES"]
+    assert all(placed.verdict.passed for placed in found.placed)
+    assert all(agrees for _, _, agrees in found.geometry)
+
+    # the table keeps the pairs at |k| >= K_MIN, each as floorplan placed it
+    rows = {frozenset(line.split()[:2]): float(line.split()[2])
+            for line in found.coupling.read_text().splitlines()[1:]}
+    expected = {frozenset((NAMES[a], NAMES[b])): k for (a, b), k in output.couplings(step_up).items()
+                if abs(k) >= ownextract.K_MIN}
+    assert rows.keys() == expected.keys() and len(rows) >= 2
+    for pair, k in expected.items():
+        assert rows[pair] == pytest.approx(k, abs=2e-4)
 
 
 # NETLIST
