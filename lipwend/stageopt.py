@@ -85,13 +85,26 @@ def build(spec: Spec, fits: dict, corner_list, point: dict, wiring_ff_per_finger
     return result
 
 
-def deck(corner, schematic: str, k: float, f0_hz: float, route_h: float, gate_high_v: float,
+COIL_INSTANCES = {"k": ("XLFEED", "XLSERIES"), "k_feed_match": ("XLFEED", "XLMATCH"),
+                  "k_series_match": ("XLSERIES", "XLMATCH")}
+
+
+def coupling_lines(k) -> list:
+    """(first, second, k) for each coil pair: a plain k is the feed and series pair, a dict holds the
+    output values' k, k_feed_match and k_series_match."""
+    if not isinstance(k, dict):
+        k = {"k": k}
+    return [(*COIL_INSTANCES[key], k[key]) for key in COIL_INSTANCES if key in k]
+
+
+def deck(corner, schematic: str, k, f0_hz: float, route_h: float, gate_high_v: float,
          periods=PERIODS, cell="pa35_output") -> str:
     lines = [line.replace(" pa35_output\n", f" {cell}\n") if line.startswith("XDUT ") else line
              for line in BENCH.read_text().splitlines(keepends=True)]
     head = (corner_table.header(corner) + f".param freq={f0_hz:.9g} periods={periods:d} route_h={route_h:.6g} "
             f"gate_low={GATE_LOW_V:g} gate_high={gate_high_v:g}\n.include {LIB}\n" + schematic
-            + f"K1 L.XDUT.XLFEED.L1 L.XDUT.XLSERIES.L1 {k:.6g}\n")
+            + "".join(f"K{index + 1} L.XDUT.{first}.L1 L.XDUT.{second}.L1 {value:.6g}\n"
+                      for index, (first, second, value) in enumerate(coupling_lines(k))))
     return lines[0] + head + "".join(lines[1:])
 
 
@@ -134,7 +147,8 @@ class Evaluator:
             network = result["network"]
             for corner in self.corners:
                 jobs.append(ngspice.Job(f"p{self.count:05d}_{corner.name}",
-                                        deck(corner, schematic, result["output"]["k"], network["f0_hz"],
+                                        deck(corner, schematic, {key: value for key, value in result["output"].items()
+                                                                 if key in COIL_INSTANCES}, network["f0_hz"],
                                              network["route_h"], self.spec.design.gate_high_v, self.periods,
                                              result["cell"].name),
                                         PRINTED))

@@ -40,13 +40,21 @@ def test_network_has_the_point_r_e(r_e):
     assert network.r_e_ohm == pytest.approx(r_e, rel=1e-6)
 
 
-@pytest.mark.parametrize("r_e, message", [(50.0, "must lie below the load 50 ohm"),
-                                           (60.0, "must lie below the load 50 ohm"),
+@pytest.mark.parametrize("r_e, message", [(50.0, "equals the load 50 ohm"),
                                            (0.0, "r_e_ohm 0.0 is not a positive number"),
                                            (math.nan, "r_e_ohm nan is not a positive number")])
-def test_r_e_at_or_above_the_load_refused(r_e, message):
+def test_r_e_at_the_load_or_garbled_refused(r_e, message):
     with pytest.raises(classe.SizingError, match=message):
         stageopt.network_for(PA35, POWER_SHAPE | {"r_e_ohm": r_e})
+
+
+# Above the load the match steps up; at 80 ohm and a feed ratio of 2 the route resonates with the decap
+# near f0 (PA35 keeps the decap at ten times the feed), and no class-E solution exists.
+def test_r_e_above_the_load_steps_up():
+    network = stageopt.network_for(PA35, POWER_SHAPE | {"r_e_ohm": 60.0})
+    assert network.match_form == "up" and network.r_e_ohm == pytest.approx(60.0, rel=1e-6)
+    with pytest.raises(classe.SizingError, match="no class-E solution"):
+        stageopt.network_for(PA35, POWER_SHAPE | {"r_e_ohm": 80.0})
 
 
 def test_point_without_a_variable_refused():
