@@ -135,7 +135,7 @@ def size_command(tmp_path, spec_path):
      "peak drain voltage 3.864 V at supply 1.050 V (3.680 times the supply) exceeds the rating 3.000 V", False),
     ([("vdd_v = 0.700", "vdd_v = 0.738")], "supply 0.738 V of the specification differs from the tt corner's 0.7 V",
      False),
-    ([("f_high_hz = 3.8e9\nf0_hz = 3.5e9", "f_high_hz = 15e9\nf0_hz = 14e9")], "switch Ron x Cd", True),
+    ([("f_high_hz = 3.8e9\nf0_hz = 3.5e9", "f_high_hz = 14e9\nf0_hz = 13.9e9")], "switch Ron x Cd", True),
     ([("pout_dbm = 5 ", "pout_dbm = 1 ")], "is not below the load 50 ohm", True),
 ])
 def test_refused_specification_writes_nothing(tmp_path, capsys, edits, message, swept):
