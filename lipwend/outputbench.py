@@ -11,6 +11,7 @@ BENCH = ROOT / "benches" / "output.sp"
 LIB = ROOT / "models" / "spiral.lib"
 PRINTED = ("pout_dbm", "drain_eff_pct", "vds_peak_v", "idc_ma", "freq_hz", "vdd_v")
 DUT = "XDUT"  # the bench's instance of the cell
+CELL = "pa35_output"  # as the bench names it
 
 
 class OutputBenchError(RuntimeError):
@@ -50,28 +51,54 @@ def k_lines(table: Path) -> list[str]:
     return lines
 
 
-def deck(corner, netlist: Path, freq_hz: float, params: str, couplings=()) -> str:
+def output_cell_name(sizing: dict) -> str:
+    """The output cell of a sizing: its own name where it gives one, else the switch's with _output."""
+    output = sizing.get("output", {})
+    if isinstance(output, dict) and isinstance(output.get("name"), str):
+        return output["name"]
+    switch = sizing.get("switch", {}).get("name") if isinstance(sizing.get("switch"), dict) else None
+    if not isinstance(switch, str) or not switch.endswith("_switch"):
+        raise OutputBenchError(f"the sizing names no output cell and its switch name {switch!r} has no _switch")
+    return switch.removesuffix("_switch") + "_output"
+
+
+def deck(corner, netlist: Path, freq_hz: float, params: str, couplings=(), cell=CELL) -> str:
     """The bench as signoff runs it: the corner's header with freq, spiral models, the sizing's bench
     values, the cell, and K lines where given."""
     body = BENCH.read_text().splitlines(keepends=True)
+    instance = [number for number, line in enumerate(body) if line.split()[:1] == [DUT]]
+    if len(instance) != 1 or body[instance[0]].split()[-1] != CELL:
+        raise OutputBenchError(f"{BENCH} must hold one {DUT} line that ends in {CELL}")
+    line = body[instance[0]].split()
+    body[instance[0]] = " ".join(line[:-1] + [cell]) + "\n"
     head = (corner_table.header(corner) + f".param freq={freq_hz:.9g}\n.include {LIB}\n" + params
             + f".include {Path(netlist).resolve()}\n" + "".join(line + "\n" for line in couplings))
     return body[0] + head + "".join(body[1:])
 
 
-def run(sizing: dict, netlist: Path, table: Path, corner_list, root: Path, workers=1) -> list[Result]:
-    """At f0 of the sizing; a sizing that does not fit the corners is refused before any run."""
+def run(sizing: dict, netlist: Path, table: Path, corner_list, root: Path, workers=1, only=None) -> list[Result]:
+    """At f0 of the sizing; a sizing that does not fit the corners is refused before any run.
+
+    only names the corners to run, in the limits file's order; every name must be one of its corners."""
     conditions = size.run_conditions(sizing, corner_list)
+    if only is not None:
+        names = [corner.name for corner in corner_list]
+        if not only or any(name not in names for name in only):
+            raise OutputBenchError(f"corners {', '.join(only) or '(none)'} asked, the limits file has "
+                                   f"{', '.join(names)}")
+        corner_list = [corner for corner in corner_list if corner.name in only]
     params = size.bench_param_text(sizing)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise OutputBenchError(f"netlist {netlist} not found")
     couplings = k_lines(table)
+    cell = output_cell_name(sizing)
     jobs = []
     for corner in corner_list:
-        jobs.append(ngspice.Job(f"{corner.name}_plain", deck(corner, netlist, conditions["freq"], params), PRINTED))
+        jobs.append(ngspice.Job(f"{corner.name}_plain", deck(corner, netlist, conditions["freq"], params, cell=cell),
+                                PRINTED))
         jobs.append(ngspice.Job(f"{corner.name}_coupled",
-                                deck(corner, netlist, conditions["freq"], params, couplings), PRINTED))
+                                deck(corner, netlist, conditions["freq"], params, couplings, cell), PRINTED))
     values = ngspice.run_many(jobs, root, workers)
     return [Result(job.name.rsplit("_", 1)[0], job.name.endswith("_coupled"), **{key: found[key] for key in PRINTED})
             for job, found in zip(jobs, values)]
