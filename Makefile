@@ -11,7 +11,7 @@ POINT := $(wildcard $(DESIGN)/optimized.toml)
 
 DRIVER_PROBES := --probe D --probe G --probe RFIN --probe VB --probe VDD
 
-.PHONY: pa35 test deps size draw extract signoff compare stage output predistort optimize clean
+.PHONY: pa35 test deps size draw extract signoff compare stage output predistort optimize specs clean
 
 # the sizing rewrites design/pa35, which every later step reads, so they run in a second pass after it
 pa35: size
@@ -59,6 +59,11 @@ output: extract
 # the interstage from fitted sweeps on the extracted switch, and its two-tone check
 predistort: extract
 	$(PYTHON) -m lipwend predistort $(DESIGN)/sizing.toml --switch build/extracted/pa35_switch.spice --out $(DESIGN) --root build/predistort
+
+# outside make pa35 and make test: every case of tests/cases/specs sized, drawn, signed off and benched
+SPEC_WORKERS ?= 2
+specs: deps
+	$(PYTHON) -m lipwend.specs --cases tests/cases/specs --root build/specs --doc doc/specs.rst --workers $(SPEC_WORKERS)
 
 clean:
 	rm -rf build
