@@ -80,10 +80,10 @@ def test_spec_bias_table(tmp_path):
     assert re.search(r"^clamp_units = \d+", text, re.M)
     path = tmp_path / "a.toml"
     path.write_text(re.sub(r"^clamp_units = \d+", "clamp_units = 50.5", text, flags=re.M))
-    with pytest.raises(spec.SpecError, match="bias.clamp_units must be a whole number"):
+    with pytest.raises(spec.SpecError, match="bias.clamp_units: must be a whole number"):
         spec.load(path)
     path.write_text(re.sub(r"^clamp_units = \d+", "clamp_unit = 50", text, flags=re.M))
-    with pytest.raises(spec.SpecError, match="unknown key clamp_unit"):
+    with pytest.raises(spec.SpecError, match="bias.clamp_unit: unknown key"):
         spec.load(path)
 
 

@@ -149,7 +149,7 @@ def test_spec_driver_table_refuses_an_unknown_key(tmp_path):
     text = (ROOT / "specs/pa35.toml").read_text().replace("[driver]\n", "[driver]\nbias = 0.5\n")
     path = tmp_path / "spec.toml"
     path.write_text(text)
-    with pytest.raises(spec_reader.SpecError, match="unknown key bias"):
+    with pytest.raises(spec_reader.SpecError, match="driver.bias: unknown key"):
         spec_reader.load(path)
 
 
