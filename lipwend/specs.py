@@ -6,7 +6,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import corners as corner_table, outputbench, size, spec as spec_reader
@@ -488,13 +488,16 @@ def main(argv=None) -> int:
 
     root = Path(args.root)
     root.mkdir(parents=True, exist_ok=True)
+    records = {}
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        records = list(pool.map(run_case, paths, [root] * len(paths), [args.size_workers] * len(paths),
-                                [args.bench_workers] * len(paths)))
-    for record in records:
-        (root / f"{record['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
-        times = ", ".join(f"{step} {seconds:.1f} s" for step, seconds in record["times"].items())
-        print(f"{record['name']}: {times}")
+        running = [pool.submit(run_case, path, root, args.size_workers, args.bench_workers) for path in paths]
+        for done in as_completed(running):
+            record = done.result()
+            records[record["name"]] = record
+            (root / f"{record['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
+            times = ", ".join(f"{step} {seconds:.1f} s" for step, seconds in record["times"].items())
+            print(f"{record['name']}: {times}", flush=True)
+    records = [records[path.stem] for path in paths]
 
     run_line = "python3 -m lipwend.specs " + " ".join(
         ["--workers", str(args.workers), "--size-workers", str(args.size_workers), "--bench-workers",
