@@ -104,7 +104,7 @@ def test_negative_pin_margin_is_refused(tmp_path):
     text = spec.Path("specs/pa35.toml").read_text()
     path = tmp_path / "a.toml"
     path.write_text(text.replace("[bias]\n", "[bias]\npin_margin_v = -0.01\n"))
-    with pytest.raises(spec.SpecError, match="bias.pin_margin_v must not be negative"):
+    with pytest.raises(spec.SpecError, match="bias.pin_margin_v: must not be negative"):
         spec.load(path)
     path.write_text(text.replace("[bias]\n", "[bias]\npin_margin_v = 0.0\n"))
     assert spec.load(path).bias.pin_margin_v == 0.0
