@@ -23,7 +23,7 @@ LIMITS = ("rating", "ron_cd", "network", "coil_loss", "coil_q", "shunt", "retune
 class Candidate:
     feed_ratio: float
     coil_q_min: float
-    extra_db: float = 0.0  # sized power raised over the specification's margin for the lower floor
+    loss_db: float = 0.0  # predicted worst-corner loss, added to the specification's margin
     area_um2: float | None = None
     form: str = ""
     r_e_ohm: float = math.nan
@@ -63,19 +63,32 @@ def loss_share(network: classe.LoadNetwork) -> float:
     return network.q_loaded + network.match_q + feed
 
 
-def extra_db(share: float, floor: float, reference: float) -> float:
-    """Power lost in the coils at `floor` over that at the specification's floor, in dB, 0 at or above it."""
-    for value in (floor, reference):
-        if not share < value:
-            raise Refusal("coil_loss", f"coils at Q {value:g} lose all the power (loss share {share:.3f})")
-    if floor >= reference:
-        return 0.0
-    return 10 * math.log10((1 - share / reference) / (1 - share / floor))
+def ron_fraction(spec: Spec, network: classe.LoadNetwork, fits: dict) -> float:
+    """Conduction loss over Pout at the most resistive corner, with the width that lipwend.size draws:
+    Ron / R_E is the Ron ratio scaled to the worst corner, or 0.9 of the budget's limit where that binds."""
+    tt = fits["tt"].ron_w_ohm_um
+    worst = max(fit.ron_w_ohm_um for fit in fits.values())
+    limit = size.RON_EXTRACTION_MARGIN * size.ron_ratio_limit(spec.design.ron_ratio, network.ron_loss)
+    return network.ron_loss * min(spec.design.ron_ratio * worst / tt, limit)
+
+
+def loss_db(spec: Spec, network: classe.LoadNetwork, fits: dict | None, floor: float) -> float:
+    """Power that the stage loses at its worst corner against the sized network, in dB: the lowest supply's
+    swing, the switch at its most resistive corner (left out without fits) and the coils at the floor, which
+    they hold at the most resistive corner."""
+    swing = spec.vdd_v - spec.design.knee_v
+    low = spec.vdd_min_v - spec.design.knee_v
+    coils = loss_share(network) / floor
+    switch = ron_fraction(spec, network, fits) if fits is not None else 0.0
+    if not coils + switch < 1:
+        raise Refusal("coil_loss", f"the coils at Q {floor:g} (loss share {loss_share(network):.3f}) and the switch "
+                                   f"lose all the power")
+    return 20 * math.log10(swing / low) - 10 * math.log10(1 - coils - switch)
 
 
 def powered(spec: Spec, fits: dict | None, feed_ratio: float, floor: float):
-    """The specification at this feed ratio and floor, with its margin raised by the coils' extra loss, and
-    its sized network; refuses in the order of LIMITS."""
+    """The specification at this feed ratio and floor, its margin raised by the predicted worst-corner loss,
+    and its sized network; refuses in the order of LIMITS."""
     base = spec.design
     extra = 0.0
     for _ in range(POWER_STEPS):
@@ -89,12 +102,13 @@ def powered(spec: Spec, fits: dict | None, feed_ratio: float, floor: float):
             _limit("ron_cd", size.check_ron_cd, trial, network, fits)
         if error is not None:
             raise Refusal("network", str(error))
-        wanted = extra_db(loss_share(stage), floor, base.coil_q_min)
+        wanted = loss_db(trial, stage, fits, floor)
         if abs(wanted - extra) < POWER_TOLERANCE_DB:
             return trial, stage, extra
         extra = wanted
-    raise Refusal("coil_loss", f"the sized power did not settle in {POWER_STEPS} steps at feed ratio {feed_ratio:g} "
-                               f"and Q floor {floor:g}")
+    raise Refusal("coil_loss", f"more power lowers R_E and steepens the match, so the coils and the switch lose more "
+                               f"than it gains: at feed ratio {feed_ratio:g} and Q floor {floor:g} the predicted "
+                               f"worst-corner loss reached {extra:.2f} dB without settling in {POWER_STEPS} steps")
 
 
 def _limit(name, check, *arguments):
@@ -110,7 +124,7 @@ def evaluate(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger
     start = Candidate(feed_ratio, floor)
     try:
         trial, network, extra = powered(spec, fits, feed_ratio, floor)
-        start = replace(start, extra_db=extra, form=getattr(network, "match_form", "down"), r_e_ohm=network.r_e_ohm)
+        start = replace(start, loss_db=extra, form=getattr(network, "match_form", "down"), r_e_ohm=network.r_e_ohm)
         coils = _limit("coil_q", size.design_coils, trial, network.as_dict(), corner_list)
         bare = _limit("shunt", size.size, trial, fits, scale, 0.0, size.coil_drain_ff(coils))
         wiring = wiring_per_finger * bare["switch"]["fingers"]
@@ -171,11 +185,11 @@ def choose(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger: 
 
 def chosen_spec(spec: Spec, candidate: Candidate) -> Spec:
     design = replace(spec.design, feed_ratio=candidate.feed_ratio, coil_q_min=candidate.coil_q_min,
-                     loss_margin_db=spec.design.loss_margin_db + candidate.extra_db, route_resonance=ROUTE_RESONANCE)
+                     loss_margin_db=spec.design.loss_margin_db + candidate.loss_db, route_resonance=ROUTE_RESONANCE)
     return replace(spec, design=design)
 
 
 def table(candidate: Candidate, found: list) -> dict:
-    return {"feed_ratio": candidate.feed_ratio, "coil_q_min": candidate.coil_q_min, "extra_db": candidate.extra_db,
+    return {"feed_ratio": candidate.feed_ratio, "coil_q_min": candidate.coil_q_min, "loss_db": candidate.loss_db,
             "match_form": candidate.form, "area_um2": candidate.area_um2, "candidates": len(found),
             "drawn": sum(item.built for item in found)}

@@ -466,7 +466,7 @@ def main(argv=None) -> int:
     parser.add_argument("--root", default="build/specs")
     parser.add_argument("--doc", default="doc/specs.rst")
     parser.add_argument("--workers", type=int, default=2, help="cases at once")
-    parser.add_argument("--size-workers", type=int, default=1, choices=(1, 2), help="sweeps of one sizing at once")
+    parser.add_argument("--size-workers", type=int, default=1, choices=(1, 2, 3, 4), help="sweeps and candidates of one sizing at once")
     parser.add_argument("--bench-workers", type=int, default=1, choices=(1, 2), help="output bench runs of one case")
     parser.add_argument("--only", action="append", help="run only this case (repeatable)")
     args = parser.parse_args(argv)

@@ -40,17 +40,37 @@ def test_loss_share_by_hand():
     assert choice.loss_share(network) == pytest.approx(3.54978, rel=1e-5)
 
 
-# 3.6 / 12 = 0.3 and 3.6 / 9 = 0.4 of the power: 10 log10(0.7 / 0.6) = 0.6695 dB more
-def test_extra_power_by_hand():
-    assert choice.extra_db(3.6, 9.0, 12.0) == pytest.approx(0.66947, abs=1e-5)
-    assert choice.extra_db(3.6, 12.0, 12.0) == 0.0
-    assert choice.extra_db(3.6, 13.0, 12.0) == 0.0
+def network_by_hand(**fields):
+    values = dict(f0_hz=3.5e9, ifeed_f0_a=0.01, l_feed_h=5e-9, pout_w=0.01, q_loaded=2.0, match_q=1.0,
+                  ron_loss=1.8) | fields
+    return types.SimpleNamespace(**values)
 
 
-def test_coils_that_lose_all_the_power_are_refused():
-    assert choice.extra_db(8.999, 9.0, 12.0) > 10
+# The supply falls from 0.55 to 0.515 V of swing (0.5711 dB), and the coils at Q 12 lose
+# 3.549779 / 12 = 0.295815 of the power: 0.5711 - 10 log10(1 - 0.295815) = 2.0942 dB.
+def test_loss_without_fits_by_hand(shipped):
+    assert choice.loss_db(shipped, network_by_hand(), None, 12.0) == pytest.approx(2.09424, abs=1e-5)
+    assert choice.loss_db(shipped, network_by_hand(), None, 9.0) == pytest.approx(2.74939, abs=1e-5)
+
+
+# Ron ratio 0.1 at tt is 0.1498 at ss_hot (2494.4 / 1665.2), over 0.9 of the budget's limit
+# (1 - 10^-0.03 (1 - 0.18)) / 1.8 = 0.130406, so the width holds 0.117366: 1.8 x 0.117366 = 0.211258 of the power.
+def test_loss_with_the_switch_by_hand(shipped):
+    assert choice.ron_fraction(shipped, network_by_hand(), GOOD) == pytest.approx(0.211258, rel=1e-5)
+    assert choice.loss_db(shipped, network_by_hand(), GOOD, 12.0) == pytest.approx(3.64329, abs=1e-5)
+
+
+# with equal fits the Ron ratio of tt stands, under the limit: 1.8 x 0.1
+def test_switch_loss_from_the_ron_ratio_where_it_binds_first(shipped):
+    even = {"tt": device_fit("tt", 1665.2, 0.3), "ss_hot": device_fit("ss_hot", 1665.2, 0.3)}
+    assert choice.ron_fraction(shipped, network_by_hand(), even) == pytest.approx(0.18, rel=1e-9)
+
+
+def test_coils_that_lose_all_the_power_are_refused(shipped):
+    network = network_by_hand(q_loaded=5.0, match_q=3.4503)  # share 9.00008
+    assert choice.loss_db(shipped, network_by_hand(q_loaded=5.0, match_q=3.4501), None, 9.0) > 30
     with pytest.raises(choice.Refusal, match="lose all the power") as caught:
-        choice.extra_db(9.0, 9.0, 12.0)
+        choice.loss_db(shipped, network, None, 9.0)
     assert caught.value.limit == "coil_loss"
 
 
@@ -121,13 +141,16 @@ def test_narrow_coils_refused_for_their_q(shipped, corner_list):
 
 # A DRAWN CANDIDATE
 
+# PA35's 3.5 dB of margin on top of the predicted loss does not settle below a floor of 10 at a feed ratio
+# of 2, because more power means a lower R_E, a steeper match and more loss; the cases carry 2 dB.
 def test_lower_floor_raises_the_power_and_draws(shipped, corner_list):
-    best, found = choice.choose(shipped, GOOD, SCALE, corner_list, 1.0, grid=[(2.0, 12.0), (2.0, 9.0)])
+    lean = edited(shipped, design={"loss_margin_db": 2.0})
+    best, found = choice.choose(lean, GOOD, SCALE, corner_list, 1.0, grid=[(5.0, 12.0), (5.0, 10.0)])
     top, low = found
     assert top.built and low.built
-    assert top.extra_db == 0.0 and low.extra_db > 0.3
+    assert low.loss_db > top.loss_db + 0.3
     assert low.r_e_ohm < top.r_e_ohm  # more power, lower R_E
     assert best is min(found, key=lambda item: item.area_um2)
-    sized = choice.chosen_spec(shipped, best)
-    assert sized.design.loss_margin_db == pytest.approx(shipped.design.loss_margin_db + best.extra_db)
+    sized = choice.chosen_spec(lean, best)
+    assert sized.design.loss_margin_db == pytest.approx(2.0 + best.loss_db)
     assert math.isfinite(best.area_um2) and best.area_um2 > 0

@@ -250,6 +250,8 @@ def corner(name):
 def test_bench_instantiates_the_sizing_output_cell():
     sizing = size.read_sizing(SIZING)
     assert outputbench.output_cell_name(sizing) == "pa35_output"
+    sizing = sizing | {"output": {key: value for key, value in sizing["output"].items() if key != "name"}}
+    assert outputbench.output_cell_name(sizing) == "pa35_output"
     named = sizing | {"switch": sizing["switch"] | {"name": "band35_p6_switch"}}
     assert outputbench.output_cell_name(named) == "band35_p6_output"
     own = named | {"output": sizing["output"] | {"name": "other_output"}}
@@ -263,6 +265,7 @@ def test_bench_instantiates_the_sizing_output_cell():
 
 def test_bench_refuses_a_switch_name_without_its_suffix():
     sizing = size.read_sizing(SIZING)
+    sizing = sizing | {"output": {key: value for key, value in sizing["output"].items() if key != "name"}}
     with pytest.raises(outputbench.OutputBenchError, match="no _switch"):
         outputbench.output_cell_name(sizing | {"switch": sizing["switch"] | {"name": "pa35"}})
 

@@ -20,10 +20,10 @@ source_ohm = 50
 load_ohm = 50
 
 [design]
-loss_margin_db = 3.5    # corner and extraction allowance on top of pout_dbm
+loss_margin_db = 2.0    # bench and extraction allowance over the predicted worst-corner loss (doc/specs.rst)
 knee_v = 0.15
 q_loaded = 2.0
-feed_ratio = 2          # omega L_feed / R_E
+feed_ratio = 2          # used with an optimiser point only; the sizing chooses its own
 vds_max_v = 3.0         # sg13_hv_nmos rating (model SOA VDS_MAX)
 route_nh = 1.0          # VDD route from the regulator to the feed decap
 ron_ratio = 0.1         # switch on-resistance over R_E at tt
@@ -32,5 +32,5 @@ gate_bias_v = 1.25
 switch_l_um = 0.45
 finger_w_um = 10
 mim_unit_max_um = 20
-coil_q_min = 12         # at f0 and the most resistive corner
+coil_q_min = 12         # highest Q floor that the sizing tries, at f0 and the most resistive corner
 coil_w_max_um = 16

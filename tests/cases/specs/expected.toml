@@ -1,11 +1,14 @@
 # Outcome of each case: sized = true, or refused = a word that the sizing's one-line refusal must contain.
-# R_E lies above 50 ohm in band35_p2, wlan24_p3, wlan52_p4 and wlan58_p2, which only the step-up match sizes.
+# R_E of the stage alone lies above 50 ohm in band35_p2, wlan24_p3, wlan52_p4 and wlan58_p2 at low feed ratios, where the step-up match or a larger feed ratio sizes them.
 
 [band35_p2]
 sized = true
 
 [band35_p5_v85]
 refused = "rating"      # peak drain voltage at 0.8925 V against 3.0 V less its margin
+
+[band35_p4_v75]
+sized = true            # the highest supply that the 3.0 V rating allows at 3 % tolerance
 
 [band35_p6]
 sized = true
@@ -29,7 +32,5 @@ sized = true
 sized = true
 
 [wlan58_p10]
-sized = true
+refused = "coil_loss"   # at about 10 ohm the step-down match and the coils lose more than added power gains
 
-[wlan58_p15]
-refused = "reaches Q"   # the 0.24 nH feed coil reaches Q 11.16 at ss_hot, under the floor of 12
