@@ -42,7 +42,7 @@ class Refusal(classe.SizingError):
 
 
 def floors(spec: Spec) -> tuple:
-    """From the specification's floor down to Q_FLOOR_MIN; a floor above the specification's buys nothing."""
+    """From the specification's floor, the highest tried, down to Q_FLOOR_MIN."""
     top = spec.design.coil_q_min
     values = [top]
     while values[-1] - Q_FLOOR_STEP >= Q_FLOOR_MIN - 1e-9:
@@ -124,16 +124,17 @@ def evaluate(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger
     start = Candidate(feed_ratio, floor)
     try:
         trial, network, extra = powered(spec, fits, feed_ratio, floor)
-        start = replace(start, loss_db=extra, form=getattr(network, "match_form", "down"), r_e_ohm=network.r_e_ohm)
+        start = replace(start, loss_db=extra, form=network.match_form, r_e_ohm=network.r_e_ohm)
         coils = _limit("coil_q", size.design_coils, trial, network.as_dict(), corner_list)
         bare = _limit("shunt", size.size, trial, fits, scale, 0.0, size.coil_drain_ff(coils))
         wiring = wiring_per_finger * bare["switch"]["fingers"]
         result = _limit("shunt", size.size, trial, fits, scale, wiring, size.coil_drain_ff(coils))
-        result["output"] = _limit("retune", size.output_values, trial, result, coils, corner_list)
-        cell = _limit("floorplan", size.output_cell, result)
         try:
-            layout = output_layout.draw_output(cell)
+            result["output"] = size.output_values(trial, result, coils, corner_list)
+            layout = output_layout.draw_output(size.output_cell(result))
             box = layout.top_cell().dbbox()
+        except classe.SizingError as error:
+            raise Refusal("retune", str(error)) from None
         except ValueError as error:
             raise Refusal("floorplan", str(error)) from None
         return replace(start, area_um2=box.width() * box.height())

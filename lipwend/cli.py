@@ -18,6 +18,11 @@ def command_size(args):
     network = result["network"]
     print(f"R_E {network['r_e_ohm']:.2f} ohm, shunt {network['c_shunt_f'] * 1e15:.1f} fF, "
           f"L0 {network['l0_h'] * 1e9:.3f} nH, C0 {network['c0_f'] * 1e15:.1f} fF")
+    chosen = result.get("choice")
+    if chosen:
+        print(f"chosen of {chosen['candidates']} candidates ({chosen['drawn']} drawn): feed ratio "
+              f"{chosen['feed_ratio']:g}, coil Q floor {chosen['coil_q_min']:g}, step-{chosen['match_form']} match, "
+              f"{chosen['loss_db']:.2f} dB of predicted worst-corner loss, box {chosen['area_um2']:,.0f} um2")
     role = "trim" if switch["mim_trim"] else "shunt"
     print(f"switch {switch['fingers']} x {switch['finger_w_um']:g} um, wiring {switch['wiring_ff']:.1f} fF, "
           f"MIM {switch['mim_units']} x {switch['mim_unit_um']:g} um ({switch['mim_ff']:.1f} fF, {role})")

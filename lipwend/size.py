@@ -486,6 +486,8 @@ def run(spec: Spec, limits_path, out: Path, workers: int, build: Path, point: di
     netlist = cells.switch_netlist(cell, f"{out.as_posix()}/sizing.toml")
     stage_netlist = cells.output_netlist(stage, f"{out.as_posix()}/sizing.toml")
     params = f"* {header}\n* bench values of the sizing; signoff sets vdd, temp and freq\n" + bench_param_text(sizing)
+    if chosen is not None:
+        result["choice"] = chosen
     write_atomic({"sizing.toml": to_toml(sizing, header), f"{cell.name}.spice": netlist,
                   f"{stage.name}.spice": stage_netlist, BENCH_PARAMS: params}, out)
     return result

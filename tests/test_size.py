@@ -220,9 +220,10 @@ def tree_sums(folder):
 def test_sizing_elsewhere_leaves_the_project_alone(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     before = {name: tree_sums(ROOT / name) for name in ("build", "design")}
-    # at 2.4 GHz no feed coil of 16 um or less reaches Q 12 at ss_hot (best 9.97), so the variant asks 9
+    # PA35's 3.5 dB of allowance over the predicted loss does not settle at 2.4 GHz, so the variant carries the
+    # 2 dB of the case set
     spec_path = variant(tmp_path, ("f_low_hz = 3.3e9", "f_low_hz = 2.2e9"), ("f_high_hz = 3.8e9", "f_high_hz = 2.6e9"),
-                        ("f0_hz = 3.5e9", "f0_hz = 2.4e9"), ("coil_q_min = 12 ", "coil_q_min = 9 "))
+                        ("f0_hz = 3.5e9", "f0_hz = 2.4e9"), ("loss_margin_db = 3.5", "loss_margin_db = 2.0"))
     assert size_command(tmp_path, spec_path) == 0
     assert {name: tree_sums(ROOT / name) for name in ("build", "design")} == before
     assert sorted(path.name for path in (tmp_path / "design").iterdir()) == [

@@ -13,6 +13,7 @@ from .tech import M5_OVER_MIM, MN_SPACE_WIDE, TM1_SPACE_MIM, Canvas, new_layout,
 PIN = 1000  # pin box edge
 RISER = 2400  # drain stack from Metal2 to TopMetal1 beside the ring
 CLEARANCE = 400  # drain pad kept clear of the MIM's top edge beyond MIM.e
+LANDING = 8000  # least TopMetal1 on the drain for the TopVia2 array above it
 
 
 def draw_switch(cell: SwitchCell) -> db.Layout:
@@ -39,6 +40,9 @@ def draw_switch(cell: SwitchCell) -> db.Layout:
         for plate in mim.plates:
             canvas.box("TopMetal1", plate.left, plate.bottom, plate.right, riser.top)
         canvas.box("TopMetal1", riser.left, riser.bottom, mim.plates[-1].right, riser.top)
+        # a trim plate leaves too little TopMetal1 for the landing, so a pad grows right and up over the riser
+        if mim.plates[-1].right - riser.left < LANDING:
+            canvas.box("TopMetal1", riser.left, riser.bottom, riser.left + LANDING, riser.top + LANDING - RISER)
 
     # PINS
     gate = mos.gate

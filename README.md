@@ -15,21 +15,24 @@ The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`,
 
 ## Sizing another specification
 
-Every `lipwend` command writes under the folders that it is given, so a second specification is sized and checked without touching design/pa35 or build/. For a copy of specs/pa35.toml with another band, in /tmp/pa24:
+Every `lipwend` command writes under the folders that it is given, so a second specification is sized and checked without touching design/pa35 or build/. `make specs` runs the case set of tests/cases/specs this way and writes doc/specs.rst (below). For one specification NAME, with a limits file whose corners sit at its supply (the runner writes build/specs/NAME/NAME.limits.toml from the locked corners):
 
-    python3 -m lipwend size /tmp/pa24/spec.toml --out /tmp/pa24/design --build /tmp/pa24/work
-    python3 -m lipwend draw /tmp/pa24/design/sizing.toml --out /tmp/pa24/gds
-    python3 -m lipwend extract pa35_output --gds /tmp/pa24/gds/pa35_output.gds --schematic /tmp/pa24/design/pa35_output.spice --out /tmp/pa24/own --probe D --probe X --probe G --probe VDD --probe RFOUT
-    python3 -m lipwend output /tmp/pa24/design/sizing.toml --netlist /tmp/pa24/own/pa35_output.spice --root /tmp/pa24/output
-    python3 -m lipwend stage /tmp/pa24/design/sizing.toml --switch /tmp/pa24/design/pa35_switch.spice --root /tmp/pa24/stage
+    python3 -m lipwend size SPEC --limits LIMITS --out /tmp/NAME/design --build /tmp/NAME/work
+    python3 -m lipwend draw /tmp/NAME/design/sizing.toml --out /tmp/NAME/gds
+    python3 -m lipwend extract NAME_output --gds /tmp/NAME/gds/NAME_output.gds --schematic /tmp/NAME/design/NAME_output.spice --out /tmp/NAME/own --limits LIMITS --probe D --probe X --probe G --probe VDD --probe RFOUT
+    python3 -m lipwend output /tmp/NAME/design/sizing.toml --netlist /tmp/NAME/own/NAME_output.spice --limits LIMITS --root /tmp/NAME/output
 
-At 2.4 GHz no feed coil of 16 um or less reaches the Q floor of 12 at ss_hot (the best reaches 9.97), so such a copy must also lower coil_q_min, and `size` says so if it does not. `size` writes sizing.toml, the two schematics and bench_params.spice (the gate levels and the supply route that the benches read) into --out, and nothing there when it refuses. The device sweeps and the Magic run go to --build (default OUT/build). The cells keep the names pa35_switch and pa35_output. The corners and their supplies come from --limits (default signoff/pa35.limits.toml), so the specification's supply must be the tt corner's.
+The cells are named after the specification (NAME_switch, NAME_output). `size` writes sizing.toml, the two schematics and bench_params.spice (the gate levels and the supply route that the benches read) into --out, and nothing there when it refuses. The device sweeps and the Magic runs go to --build (default OUT/build). The corners and their supplies come from --limits (default signoff/pa35.limits.toml), so the specification's supply must be the tt corner's.
 
-`lipwend driver SIZING --out DIR --root RUNS` sizes the class-F driver after `size`, from the interstage study (--interstage, default design/pa35/interstage.toml) and the specification's [driver] table. It reads pa35_output.spice and pa35_switch.spice from --out for the bench load, and writes driver.toml, pa35_driver.spice, driver_load.spice and the driver's bias into bench_params.spice there; `draw` then draws pa35_driver beside the other cells when driver.toml is found next to the sizing.
+Without an optimiser point, `size` chooses the feed ratio and the coil Q floor itself (lipwend.choice, doc/derivations.rst, "Feed ratio and coil Q floor"). It sizes and draws the stage at ten feed ratios from 1.5 to 24 and at every floor from the specification's coil_q_min down to 8, and keeps the least bounding box. Each candidate is sized for pout_dbm plus loss_margin_db plus its own predicted loss at the worst corner (lowest supply, Ron at the most resistive corner, coils at the floor), so a lower floor costs power and switch width. The output match steps down where R_E lies below the load and steps up where it lies above (a shunt MIM after the series coil and a third coil to RFOUT), and the feed decap is raised where needed so that it resonates with the supply route at f0 / 2 or below. The choice takes about a minute on 2 workers and is recorded in the [choice] table of sizing.toml.
+
+A specification that cannot be built is refused for the furthest physical limit that any candidate reached, in this order: the peak drain voltage at the highest supply of the tolerance against the sg13_hv_nmos rating less 0.15 V, the switch's Ron times drain capacitance at f0, the class-E network itself, the power that the coils and the switch lose, the coils' Q floor at the most resistive corner, the shunt (switch, wiring and coils within 15 % of it), the retune of C0 and the match, and the floorplan. The message names the limit, the candidate and the value. A 1.0 V supply, for example, is refused because the stage would peak at 3.86 V at 1.05 V.
+
+The specification reader refuses an unknown key, a band that does not hold f0, and a frequency, supply, power or name outside what the models cover (band within 1 to 14 GHz, the range of our spiral model's fit; the highest supply at or under the 1.6 V VDS_MAX of sg13_lv_nmos; power above 0 and at most 20 dBm), with one line that names the file and the key.
 
 `output` and `stage` run at f0 of the sizing and at each corner's supply. A sizing whose f0 lies outside its own band, or whose supply differs from the tt corner's, is refused with both values named. In a signoff run the benches take vdd, temp and freq from signoff's corner and row (every project row sets freq to f0), and no deck sets them itself.
 
-A specification that cannot be built is refused for the first physical limit that it breaks, in this order: the peak drain voltage at the highest supply of the tolerance against the sg13_hv_nmos rating less 0.15 V, then the switch's Ron times drain capacitance at f0, then the match (R_E must be below the load). The message names the limit and the value. A 1.0 V supply, for example, is refused because the stage would peak at 3.86 V at 1.05 V.
+`lipwend driver SIZING --out DIR --root RUNS` sizes the class-F driver after `size`, from the interstage study (--interstage, default design/pa35/interstage.toml) and the specification's [driver] table. It reads pa35_output.spice and pa35_switch.spice from --out for the bench load, and writes driver.toml, pa35_driver.spice, driver_load.spice and the driver's bias into bench_params.spice there; `draw` then draws pa35_driver beside the other cells when driver.toml is found next to the sizing.
 
 `lipwend bias DRIVER --out DIR --root RUNS` sizes pa35_bias after `driver`, from the specification's [bias] table. It sweeps the diode-connected reference at every corner of the limits file and takes the greatest density that holds IBIAS at or under pin_max_v less pin_margin_v at every corner. It writes bias.toml, pa35_bias.spice, the bench load bias_load.spice and bias_iset and bias_ratio into bench_params.spice in DIR; `draw` then draws pa35_bias when bias.toml is found next to the sizing. tools/clamp_study.py runs the clamp study of doc/pa35_bias.rst outside CI.
 
@@ -70,7 +73,9 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | class-E network (lipwend.classe) | solved exactly at finite Q_L with a finite feed, the supply route, the feed decap and the output L-match; Raab's values as the limit; checked against ngspice with an ideal switch |
 | class-F traps (lipwend.classf) | trap rule with any trap and pole harmonics, checked in .ac |
 | hv_nmos sweeps (lipwend.devices) | Ron*W and drain capacitance per um of the drawn fingers at the five corners, fitted and checked against a direct simulation |
-| switch sizing (lipwend.size) | limits screened in order (rating, Ron x Cd, match); width from Ron at the worst corner, MIM from the shunt less the device and its Magic wiring (lipwend.magicrun); writes the sizing folder only |
+| switch sizing (lipwend.size, lipwend.choice) | limits screened in order (rating, Ron x Cd, network, coil loss, coil Q, shunt, retune, floorplan); feed ratio and coil Q floor chosen for the least drawn box where no optimiser point is given; width from Ron at the worst corner, MIM from the shunt less the device and its Magic wiring (lipwend.magicrun); writes the sizing folder only |
+| output match (lipwend.classe) | steps down (shunt MIM at RFOUT, the match's L in the series coil) where R_E lies below the load, steps up (shunt MIM at M, a third coil to RFOUT) where above; both forms against their closed form in an ngspice .ac (tests/test_match.py) |
+| specification set (tests/cases/specs, lipwend.specs) | `make specs`, outside CI: each case sized, drawn, through signoff drc and lvs on a configuration written for it, and on the output bench at tt, ss_hot and ff_cold; doc/specs.rst (generated) |
 | layout generators (lipwend.layout) | multi-finger sg13_hv_nmos, cap_cmim plates and the cell pa35_switch, drawn from layers in klayout.db |
 | switch bench (benches/switch.sp) | runs at the five corners on the extracted cell (RC); `make compare` (lipwend.switchcompare) holds it against the sizing |
 | class-E stage bench (benches/classe_stage.sp, lipwend.stagebench) | the sized network with ideal passives around pa35_switch at the five corners; `make stage` prints schematic and extracted tables |
@@ -81,7 +86,7 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | predistortion (lipwend.predistort, lipwend.interstage, lipwend.chain, lipwend.twotone) | cubic fits of the stage (a), the switch gate's current (y) and the interstage (b) from ngspice sweeps on the extracted switch; the interstage C5, L6 (a drawn spiral) and C6 sized for the gate swing and the least third-order residue; two-tone check (benches/twotone.sp) against one series capacitor; `make predistort` writes design/pa35/interstage.toml. At tt the condition is not met (doc/derivations.rst, Predistortion) |
 | class-F driver (lipwend.driver, lipwend.layout.driver, pa35_driver) | width from the interstage's drive at the weakest corner, traps with the 3f0 pole on the drain, L-match with the drawn input coil and an rppd bias resistor (lipwend.layout.rppd), sg13_lv_nmos fingers (lipwend.layout.mos); drawn and signed off on our extraction; benches driver_sp and driver_tx (lipwend.driverbench) at five corners with the interstage and output stage behind it at schematic level. The drive into the interstage is pending (doc/pa35_driver.rst) |
 | bias (lipwend.bias, lipwend.layout.mirror, lipwend.layout.bias, pa35_bias) | common-centroid sg13_lv_nmos mirror with a dummy at each row end and a guard ring, the switch gate's clamp as its second output under an sg13_hv_nmos cascode, rppd feeds to VB and to the clamp's gate, MIM on the clamp's gate; drawn and signed off on Magic's extraction; bias bench (benches/bias.sp, lipwend.biasbench) at five corners and 40 mismatch samples with IBIAS from a PMOS mirror; clamp study (lipwend.clampstudy, tools/clamp_study.py); settle detector of the tx bench (lipwend.settle) |
-| output stage (lipwend.layout.output, pa35_output) | switch, feed coil and decap, C0, series coil and L-match MIM, sized by lipwend.size and drawn; benches/output.sp and the coil bench (lipwend.coilbench) at the five corners; `make output` (lipwend.outputbench) runs it with the coils' K line, which signoff refuses |
+| output stage (lipwend.layout.output, pa35_output) | switch, feed coil and decap, C0, series coil and L-match MIM (and the step-up match's coil), placed by a floorplan whose coil pitches follow the parts and the coupling rule, sized by lipwend.size and drawn; benches/output.sp and the coil bench (lipwend.coilbench) at the five corners; `make output` (lipwend.outputbench) runs it with the coils' K line, which signoff refuses |
 
 `make test` extracts the cells of the committed sizing first, because the stage and extraction tests run on them. doc/derivations.rst derives the equations, doc/pa35_switch.rst, doc/classe_stage.rst, doc/spiral_model.rst, doc/pa35_output.rst, doc/pa35_driver.rst, doc/pa35_bias.rst and doc/optimizer_benchmark.rst give the figures.
 
