@@ -154,3 +154,14 @@ def test_lower_floor_raises_the_power_and_draws(shipped, corner_list):
     sized = choice.chosen_spec(lean, best)
     assert sized.design.loss_margin_db == pytest.approx(2.0 + best.loss_db)
     assert math.isfinite(best.area_um2) and best.area_um2 > 0
+
+
+# At 1 dBm the stage steps up at a feed ratio of 1.5 and steps down at 3, where the feed lowers R_E under the
+# load; the step-up stage's third coil makes it the larger box, so the sizing takes the larger feed ratio.
+def test_both_match_forms_drawn_and_the_smaller_kept(shipped, corner_list):
+    low = edited(shipped, pout_dbm=1.0, design={"loss_margin_db": 2.0, "coil_w_max_um": 20.0})
+    best, found = choice.choose(low, GOOD, SCALE, corner_list, 1.0, grid=[(1.5, 11.0), (3.0, 8.0)])
+    up, down = found
+    assert up.built and up.form == "up" and up.r_e_ohm > 50
+    assert down.built and down.form == "down" and down.r_e_ohm < 50
+    assert down.area_um2 < up.area_um2 and best is down

@@ -23,7 +23,7 @@ sized = true
 sized = true
 
 [wlan24_p10]
-sized = true
+refused = "coil_loss"   # about 5 ohm at 0.65 V: the match and the coils lose more than added power gains
 
 [wlan52_p4]
 sized = true

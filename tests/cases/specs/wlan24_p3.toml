@@ -32,5 +32,5 @@ gate_bias_v = 1.25
 switch_l_um = 0.45
 finger_w_um = 10
 mim_unit_max_um = 20
-coil_q_min = 9         # highest Q floor that the sizing tries, at f0 and the most resistive corner
+coil_q_min = 12        # highest Q floor that the sizing tries, at f0 and the most resistive corner
 coil_w_max_um = 16
