@@ -309,6 +309,8 @@ def run_case(spec_path: Path, root: Path, size_workers: int = 1, bench_workers: 
                    "match_form": sizing["network"].get("match_form", "down"),
                    "r_e_ohm": sizing["network"]["r_e_ohm"], "switch_w_um": sizing["switch"]["w_um"],
                    "coils": coil_figures(sizing["output"])}
+        chosen = sizing.get("choice", {})
+        record |= {key: chosen[key] for key in ("feed_ratio", "coil_q_min", "loss_db") if key in chosen}
 
         step = "draw"
         started = time.monotonic()
@@ -389,6 +391,7 @@ def row(record) -> list[str]:
     f0_ghz = record["f0_hz"] / 1e9 if "f0_hz" in record else None
     return [record["name"], number(f0_ghz, 2),
             number(record.get("pout_dbm"), 1), number(record.get("vdd_v"), 3), record.get("match_form", MISSING),
+            number(record.get("feed_ratio"), 1), number(record.get("coil_q_min"), 0), number(record.get("loss_db"), 2),
             number(record.get("r_e_ohm"), 1), number(record.get("switch_w_um"), 0),
             *(coil_cell(record, name) for name in COILS), number(record.get("area_um2"), 0),
             number(record.get("pout_tt_dbm"), 2), number(record.get("eff_tt_pct"), 1),
@@ -397,7 +400,7 @@ def row(record) -> list[str]:
             short_verdict(record.get("lvs")), outcome]
 
 
-HEADER = ["Case", "f0 GHz", "Pout asked dBm", "VDD V", "Match", "R_E ohm", "Switch um", "Feed nH/um",
+HEADER = ["Case", "f0 GHz", "Pout asked dBm", "VDD V", "Match", "Feed ratio", "Q floor", "Loss dB", "R_E ohm", "Switch um", "Feed nH/um",
           "Series nH/um", "Match nH/um", "Stage um2", "Pout tt dBm", "Eff tt %", "Pout ss_hot dBm",
           "Eff ss_hot %", "Vds ff_cold V", "DRC", "LVS", "Margin"]
 
@@ -424,6 +427,10 @@ def document(records, expected, commit: str, run_line: str) -> str:
              f"model, checked by ``signoff run --only {','.join(CHECKS)}``, and run on the output bench with the "
              "coils' K lines at tt, ss_hot and ff_cold. Margin is met where Pout at ss_hot lies at least "
              f"{MARGIN_DB:g} dB above the power asked. Coils are given as L in nH over the outer diameter in um.",
+             "",
+             "The sizing chose the feed ratio and the coil Q floor of each case for the least drawn box. Loss is "
+             "the predicted worst-corner loss (lowest supply, Ron at the most resistive corner, coils at the "
+             "floor) that it added to the power asked and to the case's loss_margin_db.",
              ""]
     lines += simple_table([HEADER] + [row(record) for record in records])
 
