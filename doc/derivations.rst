@@ -124,6 +124,8 @@ Without an optimiser point, lipwend.choice sizes the stage at every feed ratio o
 
 the series coil (with the step-down match's share, or the step-up coil at the load's current, both Q_m) and the feed's current at f0. The feed's DC loss is left out, because skin effect and crowding put its resistance at f0 at several times its DC value. The sized power is raised by 10 log10((1 - A / Q_spec) / (1 - A / Q)) over the specification's margin, computed again until it settles within 0.005 dB. A floor above the specification's gives no credit. With A = 3.6, near PA35's, a floor of 9 against 12 costs 0.67 dB (tests/test_choice.py).
 
+The specification's loss_margin_db is then the allowance for what the closed forms leave out, on top of pout_dbm and the predicted loss. On PA35's optimiser design the prediction at ss_hot is 5.85 dBm (9.62 dBm sized, 3.78 dB of loss at its floor of 11.35), and signoff's output bench on our extraction gave 5.62 dBm (run of commit 5df1e1c, without the K line, which takes 0.12 to 0.18 dB off). The case set of tests/cases/specs therefore carries 2 dB: the 1 dB that its bench criterion asks above pout_dbm, and 1 dB for the rest. PA35's own 3.5 dB is not used with its optimiser point, and as an allowance over the predicted loss it makes the sized power run away below a floor of 10.
+
 Each candidate meets the limits in a fixed order: the rating, Ron x Cd, the network itself, the coils' loss, the coils' Q floor at the most resistive corner, the shunt (switch, wiring and coils within 15 % of it), the retune of C0 and the match, and the floorplan. Where no candidate is drawn, the refusal names the furthest limit that any candidate reached, with that candidate's reason and a count per limit.
 
 Peak voltage and the rating

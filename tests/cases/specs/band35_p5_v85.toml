@@ -20,7 +20,7 @@ source_ohm = 50
 load_ohm = 50
 
 [design]
-loss_margin_db = 2.0    # bench and extraction allowance over the predicted worst-corner loss (doc/specs.rst)
+loss_margin_db = 2.0    # bench and extraction allowance over the predicted worst-corner loss (doc/derivations.rst)
 knee_v = 0.15
 q_loaded = 2.0
 feed_ratio = 2          # used with an optimiser point only; the sizing chooses its own
