@@ -151,7 +151,7 @@ def read_report(path: Path, cells) -> dict:
         for cell in cells:
             mine = [item for item in items if isinstance(item, dict)
                     and str(item.get("name", "")).split("/")[0] == cell]
-            if not any(item.get("name") == cell for item in mine):
+            if not mine:
                 raise RunError(f"{path}: no {check} item for {cell}")
             failed = [item for item in mine if item.get("status") != "pass"]
             if failed and verdict == "pass":

@@ -105,6 +105,14 @@ def test_report_fails_on_a_sub_item(tmp_path):
     assert specs.read_report(report(tmp_path, lvs=lvs), ("a_switch", "a_output"))["lvs"].startswith("fail")
 
 
+# signoff lists a failing drc cell only by its rules (cell/M2.b in the run of band35_p2 at commit e47488a)
+def test_report_fails_on_rule_items_alone(tmp_path):
+    drc = [{"name": "a_output/M2.b", "status": "fail", "text": "1 of M2.b"},
+           {"name": "a_switch/M2.b", "status": "fail", "text": "1 of M2.b"}]
+    verdicts = specs.read_report(report(tmp_path, drc=drc), ("a_switch", "a_output"))
+    assert verdicts["drc"] == "fail: a_switch/M2.b: 1 of M2.b" and verdicts["lvs"] == "pass"
+
+
 def test_report_of_other_cells_is_no_pass(tmp_path):
     with pytest.raises(specs.RunError, match="no drc item for b_output"):
         specs.read_report(report(tmp_path), ("a_switch", "b_output"))
