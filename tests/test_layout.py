@@ -5,7 +5,7 @@ from lipwend.cells import SwitchCell
 from lipwend.layout import tech
 from lipwend.layout.mim import draw_mim
 from lipwend.layout.mos import SD, draw_mos, fingers_of
-from lipwend.layout.switch import draw_switch
+from lipwend.layout.switch import LANDING, draw_switch
 
 
 def region(layout, cell, name):
@@ -158,3 +158,22 @@ def test_thin_odd_finger_counts_are_refused(fingers):
     canvas = tech.Canvas(layout, layout.create_cell("x"))
     with pytest.raises(ValueError, match="even"):
         draw_mos(canvas, fingers, 2000, 130, thick=False)
+
+
+# SWITCH CORNERS FOUND BY THE SPECIFICATION SET
+
+# 80 fingers with two 11.15 um plates put the MIM's VSS tap 0.145 um above the source bus on Metal2 (M2.b in
+# the run of band35_p2 at commit e47488a)
+def test_switch_tap_leaves_no_metal2_notch():
+    cell = SwitchCell(l_um=0.45, finger_w_um=10, fingers=80, mim_unit_um=11.15, mim_units=2)
+    layout = draw_switch(cell)
+    metal2 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(10, 0))).merged()
+    assert metal2.space_check(210).is_empty() and metal2.notch_check(210).is_empty()
+
+
+# a 1.15 um trim plate left 2.4 um of TopMetal1 on the drain, where no TopVia2 lands
+def test_trim_plate_keeps_a_landing():
+    cell = SwitchCell(l_um=0.45, finger_w_um=10, fingers=78, mim_unit_um=1.15, mim_units=1)
+    layout = draw_switch(cell)
+    landing = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(126, 0))).merged().bbox()
+    assert landing.width() >= LANDING and landing.height() >= LANDING
