@@ -62,15 +62,19 @@ def corner_supply(name: str, spec) -> float:
     raise RunError(f"corner {name!r} is neither tt, ss_* nor ff_*, so its supply cannot be moved")
 
 
+def read_toml(path: Path) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise RunError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RunError(f"{path}: not valid TOML ({error})") from None
+
+
 def limits_text(locked: Path, spec) -> str:
     """kind, kit and the corners of the locked limits file with the case's supplies; no [[spec]] rows."""
     locked = Path(locked)
-    try:
-        data = tomllib.loads(locked.read_text())
-    except OSError as error:
-        raise RunError(f"{locked}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RunError(f"{locked}: not valid TOML ({error})") from None
+    data = read_toml(locked)
     for key in ("kind", "kit"):
         if not isinstance(data.get(key), str):
             raise RunError(f"{locked}: {key} missing")
@@ -165,12 +169,7 @@ def read_report(path: Path, cells) -> dict:
 def read_expected(path: Path, names) -> dict:
     """For each case: True where it must be sized, else the word that its refusal must contain."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise RunError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RunError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path)
     expected = {}
     for name, entry in data.items():
         if not isinstance(entry, dict) or len(entry) != 1:
