@@ -163,7 +163,10 @@ def test_thin_odd_finger_counts_are_refused(fingers):
 # SWITCH CORNERS FOUND BY THE SPECIFICATION SET
 
 # 80 fingers with two 11.15 um plates put the MIM's VSS tap 0.145 um above the source bus on Metal2 (M2.b in
-# the run of band35_p2 at commit e47488a)
+# the run of band35_p2 at commit e47488a). Closing the gap, with the tap's stack or with Metal2 alone, made
+# our extraction of band35_p2_output join D, G and VSS (run of commit 448afcd), so the gap stays open.
+@pytest.mark.xfail(strict=True, reason="listed miss: the switch's MIM tap leaves a Metal2 notch at 80 fingers "
+                                       "with two 11.15 um plates (M2.b); band35_p2 fails drc")
 def test_switch_tap_leaves_no_metal2_notch():
     cell = SwitchCell(l_um=0.45, finger_w_um=10, fingers=80, mim_unit_um=11.15, mim_units=2)
     layout = draw_switch(cell)

@@ -36,9 +36,6 @@ def draw_switch(cell: SwitchCell) -> db.Layout:
         tap = db.Box(ring.right - mos.ring_width, mim.bottom.bottom, ring.right, mim.bottom.top)
         if tap.bottom < source.top:
             raise ValueError(f"{cell.mim_units} MIM plates of {cell.mim_unit_um} um do not fit beside the ring")
-        # the tap and the source bus are both VSS; a gap under the metal space rule is closed, not left as a notch
-        if tap.bottom - source.top < MN_SPACE_WIDE:
-            tap = db.Box(tap.left, source.top, tap.right, tap.top)
         stack(canvas, tap, 1, 5)
         for plate in mim.plates:
             canvas.box("TopMetal1", plate.left, plate.bottom, plate.right, riser.top)
