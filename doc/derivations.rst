@@ -126,6 +126,8 @@ the series coil (with the step-down match's share, or the step-up coil at the lo
 
 The specification's loss_margin_db is then the allowance for what the closed forms leave out, on top of pout_dbm and the predicted loss. On PA35's optimiser design the prediction at ss_hot is 5.85 dBm (9.62 dBm sized, 3.78 dB of loss at its floor of 11.35), and signoff's output bench on our extraction gave 5.62 dBm (run of commit 5df1e1c, without the K line, which takes 0.12 to 0.18 dB off). The case set of tests/cases/specs therefore carries 2 dB: the 1 dB that its bench criterion asks above pout_dbm, and 1 dB for the rest. PA35's own 3.5 dB is not used with its optimiser point, and as an allowance over the predicted loss it makes the sized power run away below a floor of 10.
 
+On the case set (doc/specs.rst, run of commit 1752328) the output bench at ss_hot lay between 2.43 dB above and 3.62 dB below the prediction of pout_dbm plus the 2 dB. It fell short where R_E is low (1.57 dB at 11.2 ohm, 3.62 dB at 7.0 ohm) and lay above it where R_E is near 20 to 30 ohm at 5.25 GHz and above, so the residual grows as R_E falls and the closed forms do not yet hold it.
+
 Each candidate meets the limits in a fixed order: the rating, Ron x Cd, the network itself, the coils' loss, the coils' Q floor at the most resistive corner, the shunt (switch, wiring and coils within 15 % of it), the retune of C0 and the match, and the floorplan. Where no candidate is drawn, the refusal names the furthest limit that any candidate reached, with that candidate's reason and a count per limit.
 
 Peak voltage and the rating

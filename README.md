@@ -102,6 +102,9 @@ These tests stay in as expected failures and do not fail CI:
 | tests/test_ownextract.py, strapped coil | a strapped coil is refused by the extraction for the same reason |
 | tests/test_stagebench.py, test_extracted_switch_power_current_and_peak | the engine's Pout is 1.18 dB under the stage bench on the extracted 900 um switch of the optimiser's design, whose knee is under the 0.15 V assumed |
 | tests/test_predistort_model.py, test_b3_predicted_within_5_percent | the first-order model of the interstage's b3 is 7.3 % off the ngspice fit on a stand-in gate |
+| tests/test_layout.py, test_switch_tap_leaves_no_metal2_notch | at 80 fingers with two 11.15 um MIM plates the switch's VSS tap sits 0.145 um above the source bus on Metal2, so band35_p2 of the case set fails drc (M2.b); closing the gap joined D, G and VSS in our extraction |
+
+The case set of `make specs` lists its own misses at the end of doc/specs.rst (cases whose Pout at ss_hot on the output bench lies less than 1 dB above the power asked, and any step that failed). They do not fail CI, which does not run `make specs`.
 
 The three mutants that a fixed-seed mutation draw over lipwend/ at dd58fee left alive (a coil width, spacing or diameter of exactly 0, the dBm scale of the R_E refusal, a doubled drain-voltage step in the Ron sweep) now each have a test that fails on them. That draw was not repeated over the rest of lipwend/, so other live mutants are not known.
 
