@@ -62,15 +62,21 @@ def output_cell_name(sizing: dict) -> str:
     return switch.removesuffix("_switch") + "_output"
 
 
+def bench_lines(bench: Path, cell: str) -> list[str]:
+    """The lines of a bench whose one DUT line instantiates CELL, with `cell` in its place."""
+    body = Path(bench).read_text().splitlines(keepends=True)
+    instance = [number for number, line in enumerate(body) if line.split()[:1] == [DUT]]
+    if len(instance) != 1 or body[instance[0]].split()[-1] != CELL:
+        raise OutputBenchError(f"{bench} must hold one {DUT} line that ends in {CELL}")
+    line = body[instance[0]].split()
+    body[instance[0]] = " ".join(line[:-1] + [cell]) + "\n"
+    return body
+
+
 def deck(corner, netlist: Path, freq_hz: float, params: str, couplings=(), cell=CELL) -> str:
     """The bench as signoff runs it: the corner's header with freq, spiral models, the sizing's bench
     values, the cell, and K lines where given."""
-    body = BENCH.read_text().splitlines(keepends=True)
-    instance = [number for number, line in enumerate(body) if line.split()[:1] == [DUT]]
-    if len(instance) != 1 or body[instance[0]].split()[-1] != CELL:
-        raise OutputBenchError(f"{BENCH} must hold one {DUT} line that ends in {CELL}")
-    line = body[instance[0]].split()
-    body[instance[0]] = " ".join(line[:-1] + [cell]) + "\n"
+    body = bench_lines(BENCH, cell)
     head = (corner_table.header(corner) + f".param freq={freq_hz:.9g}\n.include {LIB}\n" + params
             + f".include {Path(netlist).resolve()}\n" + "".join(line + "\n" for line in couplings))
     return body[0] + head + "".join(body[1:])

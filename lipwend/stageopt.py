@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from . import cells, classe, corners as corner_table, ngspice, optimize, size, spiral
+from . import cells, classe, corners as corner_table, ngspice, optimize, outputbench, size, spiral
 from .layout import output as output_layout, switch as switch_layout
 from .optimize import Evaluation, Row, Variable
 from .spec import Spec
@@ -99,8 +99,7 @@ def coupling_lines(k) -> list:
 
 def deck(corner, schematic: str, k, f0_hz: float, route_h: float, gate_high_v: float,
          periods=PERIODS, cell="pa35_output") -> str:
-    lines = [line.replace(" pa35_output\n", f" {cell}\n") if line.startswith("XDUT ") else line
-             for line in BENCH.read_text().splitlines(keepends=True)]
+    lines = outputbench.bench_lines(BENCH, cell)
     head = (corner_table.header(corner) + f".param freq={f0_hz:.9g} periods={periods:d} route_h={route_h:.6g} "
             f"gate_low={GATE_LOW_V:g} gate_high={gate_high_v:g}\n.include {LIB}\n" + schematic
             + "".join(f"K{index + 1} L.XDUT.{first}.L1 L.XDUT.{second}.L1 {value:.6g}\n"
