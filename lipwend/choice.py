@@ -4,7 +4,7 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
-from . import classe, size, spiral
+from . import classe, jobs, spiral, stagesize
 from .layout import output as output_layout
 from .spec import Spec
 
@@ -68,7 +68,7 @@ def ron_fraction(spec: Spec, network: classe.LoadNetwork, fits: dict) -> float:
     Ron / R_E is the Ron ratio scaled to the worst corner, or 0.9 of the budget's limit where that binds."""
     tt = fits["tt"].ron_w_ohm_um
     worst = max(fit.ron_w_ohm_um for fit in fits.values())
-    limit = size.RON_EXTRACTION_MARGIN * size.ron_ratio_limit(spec.design.ron_ratio, network.ron_loss)
+    limit = stagesize.RON_EXTRACTION_MARGIN * stagesize.ron_ratio_limit(spec.design.ron_ratio, network.ron_loss)
     return network.ron_loss * min(spec.design.ron_ratio * worst / tt, limit)
 
 
@@ -95,11 +95,11 @@ def powered(spec: Spec, fits: dict | None, feed_ratio: float, floor: float):
         trial = replace(spec, design=replace(base, feed_ratio=feed_ratio, coil_q_min=floor,
                                              loss_margin_db=base.loss_margin_db + extra,
                                              route_resonance=ROUTE_RESONANCE))
-        stage, bare, error = size.networks(trial)
+        stage, bare, error = stagesize.networks(trial)
         network = stage if stage is not None else bare
-        _limit("rating", size.check_rating, trial, network)
+        _limit("rating", stagesize.check_rating, trial, network)
         if fits is not None:
-            _limit("ron_cd", size.check_ron_cd, trial, network, fits)
+            _limit("ron_cd", stagesize.check_ron_cd, trial, network, fits)
         if error is not None:
             raise Refusal("network", str(error))
         wanted = loss_db(trial, stage, fits, floor)
@@ -125,13 +125,13 @@ def evaluate(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger
     try:
         trial, network, extra = powered(spec, fits, feed_ratio, floor)
         start = replace(start, loss_db=extra, form=network.match_form, r_e_ohm=network.r_e_ohm)
-        coils = _limit("coil_q", size.design_coils, trial, network.as_dict(), corner_list)
-        bare = _limit("shunt", size.size, trial, fits, scale, 0.0, size.coil_drain_ff(coils))
+        coils = _limit("coil_q", stagesize.design_coils, trial, network.as_dict(), corner_list)
+        bare = _limit("shunt", stagesize.size, trial, fits, scale, 0.0, stagesize.coil_drain_ff(coils))
         wiring = wiring_per_finger * bare["switch"]["fingers"]
-        result = _limit("shunt", size.size, trial, fits, scale, wiring, size.coil_drain_ff(coils))
+        result = _limit("shunt", stagesize.size, trial, fits, scale, wiring, stagesize.coil_drain_ff(coils))
         try:
-            result["output"] = size.output_values(trial, result, coils, corner_list)
-            layout = output_layout.draw_output(size.output_cell(result))
+            result["output"] = stagesize.output_values(trial, result, coils, corner_list)
+            layout = output_layout.draw_output(stagesize.output_cell(result))
             box = layout.top_cell().dbbox()
         except classe.SizingError as error:
             raise Refusal("retune", str(error)) from None
@@ -177,7 +177,7 @@ def choose(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger: 
     grid = candidates(spec) if grid is None else list(grid)
     arguments = [(spec, fits, scale, corner_list, wiring_per_finger, feed, floor) for feed, floor in grid]
     if workers > 1 and len(arguments) > 1:
-        with ProcessPoolExecutor(max_workers=min(workers, len(arguments))) as pool:
+        with ProcessPoolExecutor(max_workers=jobs.cap(min(workers, len(arguments)))) as pool:
             found = list(pool.map(_evaluate, arguments))
     else:
         found = [_evaluate(item) for item in arguments]

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import cells, chain, classf, corners as corner_table, ngspice, size as sizing_step, spiral
+from . import cells, chain, classf, corners as corner_table, ngspice, spiral, stagesize
 from .spec import DriverDesign
 from .layout import coil as coil_layout
 from .layout.rppd import least_ohm, rppd_for, rppd_ohm
@@ -570,7 +570,7 @@ def size(sizing: dict, interstage: dict, design: DriverDesign, corner_list, q_fl
     if "tt" not in by_name:
         raise DriverError("the corners hold no tt corner")
     typical = by_name["tt"]
-    resistive = sizing_step.most_resistive(corner_list)
+    resistive = stagesize.most_resistive(corner_list)
     vdd_high = max(corner.vdd for corner in corner_list)
 
     # TRAP RULE AND BIAS, REFUSED BEFORE ANY RUN
@@ -770,7 +770,7 @@ def run(spec, sizing_path: Path, interstage_path: Path, limits_path: Path, out: 
     """Size the driver and write driver.toml, pa35_driver.spice and driver_load.spice to out, or nothing."""
     import tomllib
 
-    sizing = sizing_step.read_sizing(sizing_path)
+    sizing = stagesize.read_sizing(sizing_path)
     try:
         interstage = tomllib.loads(Path(interstage_path).read_text())
         limits = tomllib.loads(Path(limits_path).read_text())
@@ -784,7 +784,7 @@ def run(spec, sizing_path: Path, interstage_path: Path, limits_path: Path, out: 
 
     out = Path(out)
     texts = {}
-    for name in ("pa35_output.spice", "pa35_switch.spice", sizing_step.BENCH_PARAMS):
+    for name in ("pa35_output.spice", "pa35_switch.spice", stagesize.BENCH_PARAMS):
         try:
             texts[name] = (out / name).read_text()
         except OSError as error:
@@ -795,11 +795,11 @@ def run(spec, sizing_path: Path, interstage_path: Path, limits_path: Path, out: 
     load = load_netlist(interstage, gate_bias, texts["pa35_output.spice"], texts["pa35_switch.spice"], source)
     sized = size(sizing, interstage, spec.driver, corner_list, q_floor, spec.design.coil_w_max_um,
                  s11_limit(limits), spec.pin_dbm, spec.source_ohm, spec.design.mim_unit_max_um, root, load, workers)
-    table = sizing_step.to_toml({"driver": sized.values}, header)
+    table = stagesize.to_toml({"driver": sized.values}, header)
     netlist = cells.driver_netlist(sized.cell, f"{out.as_posix()}/driver.toml")
-    params = texts[sizing_step.BENCH_PARAMS].rstrip("\n").splitlines()
+    params = texts[stagesize.BENCH_PARAMS].rstrip("\n").splitlines()
     params = [line for line in params if not line.startswith(".param driver_")]
     params.append(f".param driver_vb={spec.driver.bias_v:.6g}")
-    sizing_step.write_atomic({"driver.toml": table, f"{sized.cell.name}.spice": netlist, "driver_load.spice": load,
-                              sizing_step.BENCH_PARAMS: "\n".join(params) + "\n"}, out)
+    stagesize.write_atomic({"driver.toml": table, f"{sized.cell.name}.spice": netlist, "driver_load.spice": load,
+                              stagesize.BENCH_PARAMS: "\n".join(params) + "\n"}, out)
     return sized

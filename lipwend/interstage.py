@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import chain, classe, predistort, spiral, stagebench, twotone
+from . import chain, classe, jobs, predistort, spiral, stagebench, twotone
 from . import corners as corner_table
 from .layout import coil as coil_layout
 
@@ -37,7 +37,7 @@ def coil_table(q_floor: float, held, study, f0_hz: float, w_max_um: float, worke
     keys = [(l6, q_floor + step) for step in predistort.Q_STEPS for l6 in predistort.L6_GRID_H]
     arguments = [(l6, q, f0_hz, _sheet(held), _sheet(study), w_max_um) for l6, q in keys]
     if workers > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
+        with ProcessPoolExecutor(max_workers=jobs.cap(workers)) as pool:
             coils = list(pool.map(_coil, arguments))
     else:
         coils = [_coil(item) for item in arguments]

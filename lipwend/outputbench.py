@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners as corner_table, ngspice, size
+from . import corners as corner_table, ngspice, stagesize
 from .ownextract import COIL_INDUCTOR
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,14 +86,14 @@ def run(sizing: dict, netlist: Path, table: Path, corner_list, root: Path, worke
     """At f0 of the sizing; a sizing that does not fit the corners is refused before any run.
 
     only names the corners to run, in the limits file's order; every name must be one of its corners."""
-    conditions = size.run_conditions(sizing, corner_list)
+    conditions = stagesize.run_conditions(sizing, corner_list)
     if only is not None:
         names = [corner.name for corner in corner_list]
         if not only or any(name not in names for name in only):
             raise OutputBenchError(f"corners {', '.join(only) or '(none)'} asked, the limits file has "
                                    f"{', '.join(names)}")
         corner_list = [corner for corner in corner_list if corner.name in only]
-    params = size.bench_param_text(sizing)
+    params = stagesize.bench_param_text(sizing)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise OutputBenchError(f"netlist {netlist} not found")

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import corners as corner_table, outputbench, size, spec as spec_reader
+from . import corners as corner_table, jobs, outputbench, spec as spec_reader, stagesize
 
 ROOT = Path(__file__).resolve().parents[1]
 LOCKED = ROOT / "signoff" / "pa35.limits.toml"
@@ -129,7 +129,7 @@ def config_text(name: str, folder: Path, limits: Path, switch: str, output: str)
         f'extracted = "{base}/own/{output}.spice"',
         "",
         "[spice]",
-        f'include = ["models/spiral.lib", "{base}/design/{size.BENCH_PARAMS}"]',
+        f'include = ["models/spiral.lib", "{base}/design/{stagesize.BENCH_PARAMS}"]',
     ]) + "\n"
 
 
@@ -301,7 +301,7 @@ def run_case(spec_path: Path, root: Path, size_workers: int = 1, bench_workers: 
             return record
         if done.returncode != 0:
             raise RunError(last_line(done))
-        sizing = size.read_sizing(design / "sizing.toml")
+        sizing = stagesize.read_sizing(design / "sizing.toml")
         output = outputbench.output_cell_name(sizing)
         switch = sizing["switch"]["name"]
         record |= {"sized": True, "switch_cell": switch, "output_cell": output,
@@ -495,7 +495,7 @@ def main(argv=None) -> int:
     root = Path(args.root)
     root.mkdir(parents=True, exist_ok=True)
     records = {}
-    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+    with ProcessPoolExecutor(max_workers=jobs.cap(args.workers)) as pool:
         running = [pool.submit(run_case, path, root, args.size_workers, args.bench_workers) for path in paths]
         for done in as_completed(running):
             record = done.result()

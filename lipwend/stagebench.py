@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners as corner_table, ngspice, size
+from . import corners as corner_table, ngspice, stagesize
 from .classe import SizingError
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "classe_stage.sp"
@@ -89,7 +89,7 @@ def run(sizing: dict, netlist: Path | None, corner_list, root: Path, workers=1, 
     """At f0 of the sizing and each corner's supply; only names a subset of the corners, which must all be
     there. A sizing that does not fit the corners is refused before any run."""
     network = network_values(sizing)
-    size.run_conditions(sizing, corner_list)
+    stagesize.run_conditions(sizing, corner_list)
     if only:
         missing = sorted(set(only) - {corner.name for corner in corner_list})
         if missing:

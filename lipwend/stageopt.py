@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from . import cells, classe, corners as corner_table, ngspice, optimize, outputbench, size, spiral
+from . import cells, classe, corners as corner_table, jobs, ngspice, optimize, outputbench, spiral, stagesize
 from .layout import output as output_layout, switch as switch_layout
 from .optimize import Evaluation, Row, Variable
 from .spec import Spec
@@ -38,7 +38,7 @@ DC_SHARE = 11.0 / 17.9
 
 
 def network_for(spec: Spec, point: dict) -> classe.LoadNetwork:
-    return size.network_at(size.at_point(spec, point), point["r_e_ohm"])
+    return stagesize.network_at(stagesize.at_point(spec, point), point["r_e_ohm"])
 
 
 def build(spec: Spec, fits: dict, corner_list, point: dict, wiring_ff_per_finger: float) -> dict:
@@ -47,10 +47,10 @@ def build(spec: Spec, fits: dict, corner_list, point: dict, wiring_ff_per_finger
     The switch's wiring is scaled from a Magic run per finger, because a run per point costs more than
     the simulations do. Raises SizingError where the closed forms refuse the point.
     """
-    spec = size.at_point(spec, point)
+    spec = stagesize.at_point(spec, point)
     design = spec.design
-    network = size.network_at(spec, point["r_e_ohm"])
-    size.check_rating(spec, network)
+    network = stagesize.network_at(spec, point["r_e_ohm"])
+    stagesize.check_rating(spec, network)
 
     # SWITCH AND SHUNT
     fingers = 2 * max(1, math.ceil(point["switch_w_um"] / design.finger_w_um / 2))
@@ -61,12 +61,12 @@ def build(spec: Spec, fits: dict, corner_list, point: dict, wiring_ff_per_finger
     device = cells.SwitchCell(l_um=design.switch_l_um, finger_w_um=design.finger_w_um, fingers=fingers,
                               mim_unit_um=cells.CMIM_MIN_UM, mim_units=0, name=f"{spec.name}_switch")
     result = {"network": network.as_dict(), "switch": {}}
-    coils = size.design_coils(spec, result["network"], corner_list)
-    coil_ff = size.coil_drain_ff(coils)
+    coils = stagesize.design_coils(spec, result["network"], corner_list)
+    coil_ff = stagesize.coil_drain_ff(coils)
     own_ff = device_ff + wiring_ff + coil_ff
-    if own_ff > (1 + size.CD_WINDOW) * shunt_ff:
+    if own_ff > (1 + stagesize.CD_WINDOW) * shunt_ff:
         raise classe.SizingError(f"switch, wiring and coil capacitance {own_ff:.0f} fF exceed the shunt "
-                                 f"{shunt_ff:.0f} fF by more than {size.CD_WINDOW:.0%}")
+                                 f"{shunt_ff:.0f} fF by more than {stagesize.CD_WINDOW:.0%}")
     trim = own_ff > shunt_ff - cells.cmim_ff(cells.CMIM_MIN_UM)
     drawn_ff = cells.cmim_ff(cells.CMIM_MIN_UM) if trim else shunt_ff - own_ff
     side_max = min(design.mim_unit_max_um, switch_layout.plate_side_max_um(device))
@@ -76,8 +76,8 @@ def build(spec: Spec, fits: dict, corner_list, point: dict, wiring_ff_per_finger
                                          "gate_high_v": design.gate_high_v, "gate_bias_v": design.gate_bias_v}
 
     # COILS, MIM ARRAYS AND PLACEMENT
-    result["output"] = size.output_values(spec, result, coils, corner_list)
-    stage = size.output_cell(result)
+    result["output"] = stagesize.output_values(spec, result, coils, corner_list)
+    stage = stagesize.output_cell(result)
     layout = output_layout.draw_output(stage)
     box = layout.top_cell().dbbox()
     result["area_um2"] = box.width() * box.height()
@@ -132,7 +132,7 @@ class Evaluator:
         built, jobs = [], []
         arguments = [(self.spec, self.fits, self.corners, point, self.wiring) for point in points]
         if self.workers > 1 and len(points) > 1:
-            with ProcessPoolExecutor(max_workers=min(self.workers, len(points))) as pool:
+            with ProcessPoolExecutor(max_workers=jobs.cap(min(self.workers, len(points)))) as pool:
                 outcomes = list(pool.map(_build, arguments))
         else:
             outcomes = [_build(item) for item in arguments]

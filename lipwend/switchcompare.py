@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from .classe import SizingError
-from .size import RON_EXTRACTION_MARGIN, read_sizing
+from .stagesize import RON_EXTRACTION_MARGIN, read_sizing
 
 CD_TOLERANCE = 0.05  # extracted over predicted, either way
 ROWS = {"switch_ron_ohm": "ron_ohm", "switch_cdvdd_ff": "cdvdd_ff", "switch_cd0_ff": "cd0_ff"}

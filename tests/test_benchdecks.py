@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import corners, ngspice, outputbench, size
+from lipwend import corners, ngspice, outputbench, stagesize
 from lipwend.classe import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +17,7 @@ def corner(name):
 
 
 def sizing_at(f0, low, high, vdd=None):
-    sizing = size.read_sizing(SIZING)
+    sizing = stagesize.read_sizing(SIZING)
     network = sizing["network"] | {"f0_hz": f0} | ({"vdd_v": vdd} if vdd else {})
     return sizing | {"network": network, "spec": sizing["spec"] | {"f_low_hz": low, "f_high_hz": high}}
 
@@ -50,7 +50,7 @@ def test_output_bench_refuses_before_any_run(tmp_path, sizing, message):
 
 def test_missing_netlist_is_refused(tmp_path):
     with pytest.raises(outputbench.OutputBenchError, match="not found"):
-        outputbench.run(size.read_sizing(SIZING), tmp_path / "none.spice", CASES / "no_pairs.coupling",
+        outputbench.run(stagesize.read_sizing(SIZING), tmp_path / "none.spice", CASES / "no_pairs.coupling",
                         [corner("tt")], tmp_path)
 
 
@@ -75,7 +75,7 @@ def test_bad_coupling_table_is_refused(name, message):
 def switch_deck(freq, corner_name):
     body = (ROOT / "benches" / "switch.sp").read_text().splitlines(keepends=True)
     head = (corners.header(corner(corner_name)) + f".param freq={freq:.9g}\n"
-            + size.bench_param_text(size.read_sizing(SIZING)) + f".include {CASES / 'stub_switch.spice'}\n")
+            + stagesize.bench_param_text(stagesize.read_sizing(SIZING)) + f".include {CASES / 'stub_switch.spice'}\n")
     return body[0] + head + "".join(body[1:])
 
 

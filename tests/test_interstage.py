@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import chain, classe, cli, classf, corners, interstage, predistort, size, spiral
+from lipwend import chain, classe, classf, cli, corners, interstage, predistort, spiral, stagesize
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pa35.limits.toml"
@@ -20,7 +20,7 @@ def corner(name):
 # lift of 1.78500; 3 mW at that swing is 2 * 3e-3 / 0.70028^2 = 12.235 mS.
 
 def test_drive_targets_by_hand():
-    gate, drain, conductance = interstage.drive_targets(size.read_sizing(SIZING))
+    gate, drain, conductance = interstage.drive_targets(stagesize.read_sizing(SIZING))
     assert gate == pytest.approx(1.25)
     assert drain == pytest.approx(0.700282, rel=1e-5)
     assert gate / drain == pytest.approx(1.78500, rel=1e-4)
@@ -28,7 +28,7 @@ def test_drive_targets_by_hand():
 
 
 def test_drive_targets_refuse_a_gate_without_swing():
-    sizing = size.read_sizing(SIZING)
+    sizing = stagesize.read_sizing(SIZING)
     sizing = sizing | {"switch": sizing["switch"] | {"gate_bias_v": 2.5}}
     with pytest.raises(classe.SizingError, match="gate amplitude 0 V"):
         interstage.drive_targets(sizing)
@@ -123,7 +123,7 @@ def test_report_says_when_the_condition_is_not_met():
 
 def test_sizing_table_round_trips_through_toml():
     import tomllib
-    table = tomllib.loads(size.to_toml(interstage.sizing_table(study(met=False), "design/pa35/sizing.toml"), "x"))
+    table = tomllib.loads(stagesize.to_toml(interstage.sizing_table(study(met=False), "design/pa35/sizing.toml"), "x"))
     assert table["condition"]["met"] is False
     assert table["interstage"]["l6_turns"] == 2
     assert table["twotone"]["gain_db"] == pytest.approx(-2.6)

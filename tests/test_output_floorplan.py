@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import load_case
-from lipwend import cells, corners, ownextract, size, spiral
+from lipwend import cells, corners, ownextract, spiral, stagesize
 from lipwend.layout import output, tech
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,7 +48,7 @@ def test_floorplan_gives_c0_room_at_the_least_pitch(no_room):
 
 
 def test_committed_sizing_is_placed_at_its_own_pitch():
-    cell = size.output_cell(size.read_sizing(ROOT / "design" / "pa35" / "sizing.toml"))
+    cell = stagesize.output_cell(stagesize.read_sizing(ROOT / "design" / "pa35" / "sizing.toml"))
     assert output.floorplan(replace(cell, pitch_um=0.0)) == cell
 
 

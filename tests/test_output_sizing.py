@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import classe, corners, ngspice, size, spec, spiral
+from lipwend import classe, corners, ngspice, spec, spiral, stagesize
 from lipwend.corners import Corner
 from lipwend.layout import output
 
@@ -17,7 +17,7 @@ OMEGA = 2 * math.pi * 3.5e9
 # the committed design is the optimiser's and may move
 @pytest.fixture(scope="module")
 def network():
-    stage, _, error = size.networks(spec.load(ROOT / "specs" / "pa35.toml"))
+    stage, _, error = stagesize.networks(spec.load(ROOT / "specs" / "pa35.toml"))
     assert error is None
     return stage.as_dict()
 
@@ -32,7 +32,7 @@ def test_retune_without_parasitics_keeps_the_sized_values(network, monkeypatch):
     # no oxide capacitance, no loss and the sized inductance: C0 and the L-match MIM come back unchanged
     monkeypatch.setattr(spiral, "oxide_capacitance", lambda coil: 0.0)
     monkeypatch.setattr(spiral, "inductance", lambda coil: network["l_series_h"])
-    c0, c_match = size.retune(network, SERIES, 50.0, 0.0)
+    c0, c_match = stagesize.retune(network, SERIES, 50.0, 0.0)
     assert c0 == near(network["c0_f"], rel=1e-6)
     assert c_match == near(network["c_match_f"], rel=1e-6)
 
@@ -62,7 +62,7 @@ def test_retuned_branch_in_ngspice(network, tmp_path):
     # a second solution of the same branch: ngspice .ac of C0, the coil's X-end capacitance, its R and L,
     # and the L-match MIM with the coil's RFOUT-end capacitance, against the sized drain impedance
     coil_ohm = 3.0
-    c0, c_match = size.retune(network, SERIES, 50.0, coil_ohm)
+    c0, c_match = stagesize.retune(network, SERIES, 50.0, coil_ohm)
     half = spiral.oxide_capacitance(SERIES) / 2
     deck = RETUNE_DECK.format(c0=c0, half=half, coil_ohm=coil_ohm, inductance=spiral.inductance(SERIES),
                               shunt=c_match + half)
@@ -76,12 +76,12 @@ def test_retuned_branch_in_ngspice(network, tmp_path):
 def test_retune_refuses_a_coil_whose_capacitance_leaves_no_match(network, monkeypatch):
     monkeypatch.setattr(spiral, "oxide_capacitance", lambda coil: 2e-12)
     with pytest.raises(classe.SizingError, match="leaves no L-match"):
-        size.retune(network, SERIES, 50.0, 0.0)
+        stagesize.retune(network, SERIES, 50.0, 0.0)
 
 
 def test_retune_refuses_a_coil_too_small_for_c0(network):
     with pytest.raises(classe.SizingError, match="wrong sign"):
-        size.retune(network, spiral.Coil(12, 2, 800, 1), 50.0, 0.0)
+        stagesize.retune(network, spiral.Coil(12, 2, 800, 1), 50.0, 0.0)
 
 
 # MOST RESISTIVE CORNER
@@ -93,26 +93,26 @@ def corner(name, rsh_tm2, temp):
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_most_resistive_corner_in_either_order(order):
     cases = [corner("cool", 0.0145, 27), corner("hot", 0.0145, 125), corner("thin", 0.0075, 125)]
-    assert size.most_resistive([cases[index] for index in order]).name == "hot"
+    assert stagesize.most_resistive([cases[index] for index in order]).name == "hot"
 
 
 def test_most_resistive_of_the_locked_corners():
-    assert size.most_resistive(corners.load_corners(ROOT / "signoff" / "pa35.limits.toml")).name == "ss_hot"
+    assert stagesize.most_resistive(corners.load_corners(ROOT / "signoff" / "pa35.limits.toml")).name == "ss_hot"
 
 
 # COILS AND PLACEMENT
 
 def test_q_floor_just_past_the_best_is_refused(network):
     pa35 = spec.load(ROOT / "specs" / "pa35.toml")
-    hot = size.most_resistive(corners.load_corners(ROOT / "signoff" / "pa35.limits.toml"))
+    hot = stagesize.most_resistive(corners.load_corners(ROOT / "signoff" / "pa35.limits.toml"))
     with pytest.raises(classe.SizingError, match="best Q"):
-        size.design_coils(spec.Spec(**{**pa35.__dict__, "design": pa35.design.__class__(
+        stagesize.design_coils(spec.Spec(**{**pa35.__dict__, "design": pa35.design.__class__(
             **{**pa35.design.__dict__, "coil_q_min": 40.0})}), network, [hot])
 
 
 def test_coils_are_drawn_as_sized(network):
     pa35 = spec.load(ROOT / "specs" / "pa35.toml")
-    coils = size.design_coils(pa35, network, corners.load_corners(ROOT / "signoff" / "pa35.limits.toml"))
+    coils = stagesize.design_coils(pa35, network, corners.load_corners(ROOT / "signoff" / "pa35.limits.toml"))
     for name, key in (("feed", "l_feed_h"), ("series", "l_series_h")):
         assert spiral.inductance(coils[name]) == near(network[key], rel=2e-3)
         assert round(coils[name].d * 100) == coils[name].d * 100  # on the generator's 10 nm grid
@@ -132,7 +132,7 @@ def test_drawn_cell_labels_every_port_and_probe():
 
     import klayout.db as db
 
-    cell = size.output_cell(size.read_sizing(ROOT / "design" / "pa35" / "sizing.toml"))
+    cell = stagesize.output_cell(stagesize.read_sizing(ROOT / "design" / "pa35" / "sizing.toml"))
     layout = output.draw_output(cell)
     top = layout.cell(cell.name)
     texts = set()

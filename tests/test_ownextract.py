@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lipwend import coilcheck, corners, ngspice, ownextract, size, spiral
+from lipwend import coilcheck, corners, ngspice, ownextract, spiral, stagesize
 from lipwend.magicrun import ExtractError
 from lipwend.ownextract import K_MIN, extract_cell, schematic_coils
 from lipwend.layout import tech
@@ -63,7 +63,7 @@ def test_committed_schematic_coils():
     found = {coil.name: coil for coil in schematic_coils(SCHEMATIC.read_text())}
     assert set(found) == {"XLFEED", "XLSERIES"}
     assert (found["XLFEED"].la, found["XLFEED"].lb, found["XLFEED"].sub) == ("VDD", "D", "VSS")
-    sized = size.read_sizing(SCHEMATIC.parent / "sizing.toml")["output"]
+    sized = stagesize.read_sizing(SCHEMATIC.parent / "sizing.toml")["output"]
     for name, instance in (("feed", "XLFEED"), ("series", "XLSERIES")):
         coil = found[instance].coil
         assert (coil.w, coil.s, coil.d, coil.turns) == (

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lipwend import corners, predistort, size, spiral
+from lipwend import corners, predistort, spiral, stagesize
 from lipwend.predistort import Fit, FitError, Interstage
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -198,7 +198,7 @@ def test_spiral_l6_in_the_interstage_text():
 
 @pytest.fixture(scope="module")
 def conductance_case(tmp_path_factory):
-    sizing = size.read_sizing(ROOT / "design" / "pa35" / "sizing.toml")
+    sizing = stagesize.read_sizing(ROOT / "design" / "pa35" / "sizing.toml")
     sizing = sizing | {"switch": sizing["switch"] | {"gate_bias_v": 0.0}}
     switch = (CASES / "conductance_switch.spice").read_text()
     corner = next(item for item in corners.load_corners(ROOT / "signoff" / "pa35.limits.toml") if item.name == "tt")

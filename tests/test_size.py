@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import cells, classe, size, spec
+from lipwend import cells, classe, spec, stagesize
 from lipwend.corners import Corner
 from conftest import device_fit
 
@@ -27,7 +27,7 @@ def pa35():
 # 0.9 of that: 512.3 um, so 52 fingers of 10 um.
 def test_width_from_the_worst_corner(pa35):
     fits = {"tt": fit("tt", 1665.2, 0.3), "ss_hot": fit("ss_hot", 2494.4, 0.3)}
-    result = size.size(pa35, fits, SCALE, wiring_ff=50.0)
+    result = stagesize.size(pa35, fits, SCALE, wiring_ff=50.0)
     assert result["network"]["r_e_ohm"] == pytest.approx(44.9415, rel=1e-4)
     assert result["limits"]["ron_max_ohm"] == pytest.approx(5.40953, rel=1e-4)
     assert result["switch"]["fingers"] == 52
@@ -39,7 +39,7 @@ def test_width_from_the_worst_corner(pa35):
 def test_worst_corner_in_either_order(pa35, order, worst):
     values = {"tt": 1665.2, "ss_hot": 2000.0, "ss_cold": 2000.0} | {worst: 2494.4}
     fits = {name: fit(name, values[name], 0.3) for name in order}
-    result = size.size(pa35, fits, SCALE | {"ss_cold": 1.1})
+    result = stagesize.size(pa35, fits, SCALE | {"ss_cold": 1.1})
     assert result["switch"]["fingers"] == 52
     assert result["predicted"][worst]["ron_ohm"] == pytest.approx(2494.4 / 520)
 
@@ -47,7 +47,7 @@ def test_worst_corner_in_either_order(pa35, order, worst):
 # 520 um at 0.3 fF/um is 156 fF, with 50 fF of wiring 206 fF: the MIM makes up 275.70 fF.
 def test_mim_fills_the_shunt(pa35):
     fits = {"tt": fit("tt", 1665.2, 0.3), "ss_hot": fit("ss_hot", 2494.4, 0.3)}
-    result = size.size(pa35, fits, SCALE, wiring_ff=50.0)
+    result = stagesize.size(pa35, fits, SCALE, wiring_ff=50.0)
     switch = result["switch"]
     assert not switch["mim_trim"]
     assert switch["drawn_target_ff"] == pytest.approx(481.698 - 206.0, abs=0.01)
@@ -60,7 +60,7 @@ def test_mim_fills_the_shunt(pa35):
 
 def test_full_shunt_keeps_one_trim_plate(pa35):
     fits = {"tt": fit("tt", 1665.2, 0.3625), "ss_hot": fit("ss_hot", 2494.4, 0.3625)}
-    switch = size.size(pa35, fits, SCALE, wiring_ff=330.0)["switch"]
+    switch = stagesize.size(pa35, fits, SCALE, wiring_ff=330.0)["switch"]
     assert switch["mim_trim"]
     assert switch["mim_units"] == 1
     assert switch["mim_unit_um"] == pytest.approx(cells.CMIM_MIN_UM)
@@ -69,9 +69,9 @@ def test_full_shunt_keeps_one_trim_plate(pa35):
 # The window is 1.15 times the shunt, 553.953 fF; the device gives 156 fF.
 def test_drain_capacitance_just_past_the_window(pa35):
     fits = {"tt": fit("tt", 1665.2, 0.3), "ss_hot": fit("ss_hot", 2494.4, 0.3)}
-    size.size(pa35, fits, SCALE, wiring_ff=397.9)
+    stagesize.size(pa35, fits, SCALE, wiring_ff=397.9)
     with pytest.raises(classe.SizingError, match="by more than 15%"):
-        size.size(pa35, fits, SCALE, wiring_ff=398.0)
+        stagesize.size(pa35, fits, SCALE, wiring_ff=398.0)
 
 
 # The widest switch that fits the window at 0.3 fF/um is 1846.51 um; its Ron must stay below 0.9 of
@@ -79,28 +79,28 @@ def test_drain_capacitance_just_past_the_window(pa35):
 def test_on_resistance_just_past_what_the_shunt_allows(pa35):
     fits = {"tt": fit("tt", 1665.2, 0.3), "ss_hot": fit("ss_hot", 8999.0, 0.3)}
     with pytest.raises(classe.SizingError, match="switch Ron x Cd"):
-        size.size(pa35, fits, SCALE)
+        stagesize.size(pa35, fits, SCALE)
     fits["ss_hot"] = fit("ss_hot", 8500.0, 0.3)
-    assert size.size(pa35, fits, SCALE)["switch"]["fingers"] == 176
+    assert stagesize.size(pa35, fits, SCALE)["switch"]["fingers"] == 176
 
 
 @pytest.mark.parametrize("wiring", [-0.1, math.nan, math.inf])
 def test_garbled_wiring_is_refused(pa35, wiring):
     fits = {"tt": fit("tt", 1665.2, 0.3)}
     with pytest.raises(classe.SizingError, match="wiring capacitance"):
-        size.size(pa35, fits, {"tt": 1.0}, wiring_ff=wiring)
+        stagesize.size(pa35, fits, {"tt": 1.0}, wiring_ff=wiring)
 
 
 def test_ron_limit_by_hand():
     # Raab's factor: kept 0.933254 (1 - 0.1365) = 0.805865, limit (1 - 0.805865) / 1.365 = 0.142223
-    assert size.ron_ratio_limit(0.1, 1.365) == pytest.approx(0.142223, rel=1e-5)
+    assert stagesize.ron_ratio_limit(0.1, 1.365) == pytest.approx(0.142223, rel=1e-5)
     with pytest.raises(classe.SizingError, match="loses all the power"):
-        size.ron_ratio_limit(0.5, 2.0)
+        stagesize.ron_ratio_limit(0.5, 2.0)
 
 
 def test_fits_without_tt_are_refused(pa35):
     with pytest.raises(classe.SizingError, match="no tt corner"):
-        size.size(pa35, {"ss_hot": fit("ss_hot", 2494.4, 0.3)}, SCALE)
+        stagesize.size(pa35, {"ss_hot": fit("ss_hot", 2494.4, 0.3)}, SCALE)
 
 
 # REFUSED SPECIFICATIONS WRITE NOTHING
@@ -175,39 +175,39 @@ def test_first_broken_limit_is_named(shipped, rating, ron_cd, network, message):
     design = (CROSSING_DESIGN if network else {}) | ({"vds_max_v": 2.5} if rating else {})
     broken = edited(shipped, design=design or None, **(CROSSING if network else {}))
     with pytest.raises(classe.SizingError, match=message):
-        size.screen(broken, RESISTIVE if ron_cd else GOOD)
+        stagesize.screen(broken, RESISTIVE if ron_cd else GOOD)
 
 
 # Without the decap raised for the route, 1 dBm at a feed ratio of 2 puts R_E near 10 omega L_route / 2,
 # where the route resonates with the decap at f0 and no class-E solution exists.
 def test_low_power_steps_up(shipped):
     with pytest.raises(classe.SizingError, match="no class-E solution"):
-        size.screen(edited(shipped, pout_dbm=1.0), GOOD)
-    network = size.screen(edited(shipped, pout_dbm=1.0, design={"route_resonance": 0.5}), GOOD)
+        stagesize.screen(edited(shipped, pout_dbm=1.0), GOOD)
+    network = stagesize.screen(edited(shipped, pout_dbm=1.0, design={"route_resonance": 0.5}), GOOD)
     assert network.match_form == "up" and network.r_e_ohm > shipped.load_ohm
     assert network.c_decap_f == pytest.approx(4 / ((2 * math.pi * 3.5e9) ** 2 * 1e-9), rel=1e-9)
 
 
 def test_no_limit_broken(shipped):
-    assert size.screen(shipped, GOOD).r_e_ohm == pytest.approx(42.27, abs=0.01)
+    assert stagesize.screen(shipped, GOOD).r_e_ohm == pytest.approx(42.27, abs=0.01)
 
 
 # The matched stage peaks at 3.66 to 3.67 times the supply, so 2.85 V at the top of the 5 % tolerance is
 # reached between 0.738 and 0.7395 V.
 def test_supply_just_inside_the_rating_passes_it(shipped):
     inside = edited(shipped, vdd_v=0.738)
-    peak = size.check_rating(inside, size.screen(inside))
-    assert 2.84 < peak <= 3.0 - size.RATING_MARGIN_V
+    peak = stagesize.check_rating(inside, stagesize.screen(inside))
+    assert 2.84 < peak <= 3.0 - stagesize.RATING_MARGIN_V
     with pytest.raises(classe.SizingError, match="exceeds the rating 3.000 V less its 0.15 V margin"):
-        size.screen(edited(shipped, vdd_v=0.7395))
+        stagesize.screen(edited(shipped, vdd_v=0.7395))
 
 
 def test_one_volt_is_refused_for_the_rating_not_the_match(shipped):
     high = edited(shipped, vdd_v=1.0)
-    stage, bare, error = size.networks(high)
+    stage, bare, error = stagesize.networks(high)
     assert bare.r_e_ohm > high.load_ohm  # a step-up match
     with pytest.raises(classe.SizingError, match=r"peak drain voltage 3\.864 V at supply 1\.050 V"):
-        size.screen(high)
+        stagesize.screen(high)
 
 
 # RUNS STAY IN THEIR FOLDERS
@@ -228,7 +228,7 @@ def test_sizing_elsewhere_leaves_the_project_alone(tmp_path, monkeypatch):
     assert {name: tree_sums(ROOT / name) for name in ("build", "design")} == before
     assert sorted(path.name for path in (tmp_path / "design").iterdir()) == [
         "bench_params.spice", "pa35_output.spice", "pa35_switch.spice", "sizing.toml"]
-    sizing = size.read_sizing(tmp_path / "design" / "sizing.toml")
+    sizing = stagesize.read_sizing(tmp_path / "design" / "sizing.toml")
     assert sizing["network"]["f0_hz"] == 2.4e9
     assert (sizing["spec"]["f_low_hz"], sizing["spec"]["f_high_hz"]) == (2.2e9, 2.6e9)
     assert (tmp_path / "work" / "devices").is_dir() and (tmp_path / "work" / "wiring").is_dir()
@@ -249,7 +249,7 @@ TYPICAL = [corner("ss_hot", 0.665), corner("tt", 0.7)]
 
 @pytest.mark.parametrize("f0", [3.3e9, 3.8e9])
 def test_f0_at_the_band_edges_runs(f0):
-    assert size.run_conditions(sizing_at(f0), TYPICAL) == {"freq": f0, "vdd": 0.7}
+    assert stagesize.run_conditions(sizing_at(f0), TYPICAL) == {"freq": f0, "vdd": 0.7}
 
 
 @pytest.mark.parametrize("f0, message", [
@@ -259,14 +259,14 @@ def test_f0_at_the_band_edges_runs(f0):
 ])
 def test_f0_outside_the_band_is_refused(f0, message):
     with pytest.raises(classe.SizingError, match=message):
-        size.run_conditions(sizing_at(f0), TYPICAL)
+        stagesize.run_conditions(sizing_at(f0), TYPICAL)
 
 
 @pytest.mark.parametrize("vdd", [0.69, 0.71])
 def test_supply_other_than_tt_is_refused(vdd):
     with pytest.raises(classe.SizingError, match=f"nominal supply {vdd:g} V of the sizing differs from the tt "
                                                  "corner's 0.7 V"):
-        size.run_conditions(sizing_at(vdd=vdd), list(reversed(TYPICAL)))
+        stagesize.run_conditions(sizing_at(vdd=vdd), list(reversed(TYPICAL)))
 
 
 @pytest.mark.parametrize("sizing, message", [
@@ -278,12 +278,12 @@ def test_supply_other_than_tt_is_refused(vdd):
 ])
 def test_garbled_sizing_is_refused(sizing, message):
     with pytest.raises(classe.SizingError, match=message):
-        size.run_conditions(sizing, TYPICAL)
+        stagesize.run_conditions(sizing, TYPICAL)
 
 
 def test_corners_without_tt_are_refused():
     with pytest.raises(classe.SizingError, match="no tt corner"):
-        size.run_conditions(sizing_at(), [corner("ss_hot", 0.665)])
+        stagesize.run_conditions(sizing_at(), [corner("ss_hot", 0.665)])
 
 
 # SIZING FROM THE OPTIMISER'S POINT
@@ -309,7 +309,7 @@ def test_garbled_point_refused_before_any_sweep(tmp_path, capsys, text, message)
 def test_point_sets_r_e_and_the_width(pa35):
     point = {"switch_w_um": 600.0, "q_loaded": 2.5, "r_e_ohm": 30.0, "feed_ratio": 3.0, "coil_q_min": 10.0}
     fits = {"tt": fit("tt", 1665.2, 0.3), "ss_hot": fit("ss_hot", 2494.4, 0.3)}
-    result = size.size(size.at_point(pa35, point), fits, SCALE, point=point)
+    result = stagesize.size(stagesize.at_point(pa35, point), fits, SCALE, point=point)
     assert result["network"]["r_e_ohm"] == pytest.approx(30.0, rel=1e-6)
     assert result["network"]["q_loaded"] == 2.5 and result["network"]["feed_ratio"] == 3.0
     assert result["switch"]["fingers"] == 60

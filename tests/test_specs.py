@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import corners, outputbench, size, spec, specs
+from lipwend import corners, outputbench, size, spec, specs, stagesize
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "specs"
@@ -256,7 +256,7 @@ def corner(name):
 
 
 def test_bench_instantiates_the_sizing_output_cell():
-    sizing = size.read_sizing(SIZING)
+    sizing = stagesize.read_sizing(SIZING)
     assert outputbench.output_cell_name(sizing) == "pa35_output"
     sizing = sizing | {"output": {key: value for key, value in sizing["output"].items() if key != "name"}}
     assert outputbench.output_cell_name(sizing) == "pa35_output"
@@ -272,7 +272,7 @@ def test_bench_instantiates_the_sizing_output_cell():
 
 
 def test_bench_refuses_a_switch_name_without_its_suffix():
-    sizing = size.read_sizing(SIZING)
+    sizing = stagesize.read_sizing(SIZING)
     sizing = sizing | {"output": {key: value for key, value in sizing["output"].items() if key != "name"}}
     with pytest.raises(outputbench.OutputBenchError, match="no _switch"):
         outputbench.output_cell_name(sizing | {"switch": sizing["switch"] | {"name": "pa35"}})
@@ -280,7 +280,7 @@ def test_bench_refuses_a_switch_name_without_its_suffix():
 
 def test_bench_runs_only_the_corners_asked(tmp_path):
     chosen = [corner("tt"), corner("ss_hot"), corner("ff_cold")]
-    results = outputbench.run(size.read_sizing(SIZING), BENCH_CASES / "stub_output.spice",
+    results = outputbench.run(stagesize.read_sizing(SIZING), BENCH_CASES / "stub_output.spice",
                               BENCH_CASES / "no_pairs.coupling", chosen, tmp_path, workers=2, only=("ss_hot",))
     assert [(result.corner, result.coupled) for result in results] == [("ss_hot", False), ("ss_hot", True)]
 
@@ -288,6 +288,6 @@ def test_bench_runs_only_the_corners_asked(tmp_path):
 @pytest.mark.parametrize("only", [("tt", "sf_hot"), ()])
 def test_bench_refuses_corners_it_does_not_have(tmp_path, only):
     with pytest.raises(outputbench.OutputBenchError, match="asked, the limits file has tt"):
-        outputbench.run(size.read_sizing(SIZING), BENCH_CASES / "stub_output.spice", BENCH_CASES / "no_pairs.coupling",
-                        [corner("tt")], tmp_path / "runs", only=only)
+        outputbench.run(stagesize.read_sizing(SIZING), BENCH_CASES / "stub_output.spice",
+                        BENCH_CASES / "no_pairs.coupling", [corner("tt")], tmp_path / "runs", only=only)
     assert not (tmp_path / "runs").exists()

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import classe, corners, size, stagebench
+from lipwend import classe, corners, stagebench, stagesize
 from lipwend.classe import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,7 @@ def corner(name):
 
 @pytest.fixture(scope="module")
 def ideal(tmp_path_factory):
-    sizing = size.read_sizing(SIZING)
+    sizing = stagesize.read_sizing(SIZING)
     network = sizing["network"]
     tt = corner("tt")
     [result] = stagebench.run(sizing, None, [tt], tmp_path_factory.mktemp("ideal"), periods=80)
@@ -51,7 +51,7 @@ def test_ideal_switch_turns_on_at_zero_voltage_and_slope(ideal):
 def test_conduction_loss_against_an_ideal_switch_with_ron(ideal, tmp_path):
     # 0.5 ohm on: the engine's first-order loss is ron_loss 0.5 / R_E of the output power
     result, figures, r_e, _ = ideal
-    sizing = size.read_sizing(SIZING)
+    sizing = stagesize.read_sizing(SIZING)
     [lossy] = stagebench.run(sizing, None, [corner("tt")], tmp_path, periods=80, ideal_ron=0.5)
     drop = result.drain_eff_pct - lossy.drain_eff_pct
     assert drop == pytest.approx(100 * figures.ron_loss * 0.5 / r_e, abs=0.5)
@@ -63,7 +63,7 @@ def test_conduction_loss_against_an_ideal_switch_with_ron(ideal, tmp_path):
 def extracted(tmp_path_factory):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; `make extract` writes it from the committed sizing")
-    sizing = size.read_sizing(SIZING)
+    sizing = stagesize.read_sizing(SIZING)
     [result] = stagebench.run(sizing, EXTRACTED, [corner("tt")], tmp_path_factory.mktemp("extracted"))
     return result, sizing["network"]
 
@@ -105,7 +105,7 @@ def test_knee_from_power_by_hand():
     (lambda network: network.update(r_e_ohm=math.nan), "r_e_ohm missing or not a number"),
 ])
 def test_garbled_network_fails(edit, word):
-    network = dict(size.read_sizing(SIZING)["network"])
+    network = dict(stagesize.read_sizing(SIZING)["network"])
     edit(network)
     with pytest.raises(SizingError, match=word):
         stagebench.network_values({"network": network})
@@ -117,7 +117,7 @@ def test_missing_switch_netlist_fails(tmp_path):
 
 
 def test_missing_gate_drive_fails(tmp_path):
-    sizing = dict(size.read_sizing(SIZING))
+    sizing = dict(stagesize.read_sizing(SIZING))
     sizing["switch"] = {}
     with pytest.raises(SizingError, match="gate_high_v"):
         stagebench.run(sizing, None, [corner("tt")], tmp_path)

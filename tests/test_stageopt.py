@@ -4,12 +4,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lipwend import classe, corners, size, spec, stageopt
+from lipwend import classe, corners, spec, stageopt, stagesize
 from lipwend.devices import DeviceFit, Line
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pa35.limits.toml"
-SIZING = size.read_sizing(ROOT / "design" / "pa35" / "sizing.toml")
+SIZING = stagesize.read_sizing(ROOT / "design" / "pa35" / "sizing.toml")
 PA35 = spec.load(ROOT / "specs" / "pa35.toml")
 CORNERS = corners.load_corners(LIMITS)
 
@@ -61,7 +61,7 @@ def test_point_without_a_variable_refused():
     point = POWER_SHAPE | {"r_e_ohm": 30.0}
     del point["feed_ratio"]
     with pytest.raises(classe.SizingError, match="has no feed_ratio"):
-        size.at_point(PA35, point)
+        stagesize.at_point(PA35, point)
 
 
 # THE COMMITTED DESIGN AS A POINT

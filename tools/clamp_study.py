@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lipwend import bias, clampstudy, corners as corner_table, ngspice, size, spec as spec_reader  # noqa: E402
+from lipwend import bias, clampstudy, corners as corner_table, jobs, ngspice, spec as spec_reader, stagesize  # noqa: E402
 
 AMPLITUDE_V = 1.6  # through 5 ohm and C6, 2.4 to 2.5 V peak to peak at the gate, the sizing's drive
 SOURCE_OHM = 5.0
@@ -57,9 +57,9 @@ def main(argv=None):
 
     spec = spec_reader.load(ROOT / "specs" / "pa35.toml")
     design = ROOT / "design" / "pa35"
-    driver_values = size.read_sizing(design / "driver.toml")["driver"]
-    bias_values = size.read_sizing(design / "bias.toml")["bias"]
-    interstage = size.read_sizing(design / "interstage.toml")["interstage"]
+    driver_values = stagesize.read_sizing(design / "driver.toml")["driver"]
+    bias_values = stagesize.read_sizing(design / "bias.toml")["bias"]
+    interstage = stagesize.read_sizing(design / "interstage.toml")["interstage"]
     corner_list = corner_table.load_corners(ROOT / "signoff" / "pa35.limits.toml")
     if args.corner:
         corner_list = [corner for corner in corner_list if corner.name in args.corner]
@@ -85,7 +85,7 @@ def main(argv=None):
                          str(folder / "twotone"), args.reuse))
             cases.append((label, corner, folder))
 
-    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+    with ProcessPoolExecutor(max_workers=jobs.cap(args.workers)) as pool:
         for name in pool.map(_run, jobs):
             print(f"done {name}", flush=True)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lipwend import corners, ngspice, size, spec as spec_reader, stageopt  # noqa: E402
+from lipwend import corners, ngspice, spec as spec_reader, stageopt, stagesize  # noqa: E402
 
 
 def main(argv=None):
@@ -25,8 +25,8 @@ def main(argv=None):
 
     spec = spec_reader.load(args.spec)
     corner_list = corners.load_corners(args.limits)
-    sizing = size.read_sizing(args.sizing)
-    predicted = size.read_sizing(args.optimized)["rows"]
+    sizing = stagesize.read_sizing(args.sizing)
+    predicted = stagesize.read_sizing(args.optimized)["rows"]
     netlist = Path(args.netlist)
     if not netlist.is_file():
         print(f"no netlist {netlist}; `make extract` writes it", file=sys.stderr)
