@@ -57,6 +57,16 @@ meas tran vdg_peak_v max vdg from=$&t_from to=$&t_to
 meas tran supply_a avg i(vcell) from=$&t_from to=$&t_to
 let input_w = v(port) * (v(src) - v(port)) / 50
 meas tran input_avg_w avg input_w from=$&t_from to=$&t_to
+* STAND-INS
+* VBIAS holds the driver's gate line in place of pa35_bias, and the load's own VBIAS holds the switch
+* gate in place of the clamp; each delivers or absorbs power that no cell of the macro would
+let driver_bias_w = -v(vb) * i(vbias)
+meas tran driver_bias_avg_w avg driver_bias_w from=$&t_from to=$&t_to
+let switch_bias_w = -v(xload.bias) * i(v.xload.vbias)
+meas tran switch_bias_avg_w avg switch_bias_w from=$&t_from to=$&t_to
+let driver_bias_mw = 1e3 * driver_bias_avg_w
+let switch_bias_mw = 1e3 * switch_bias_avg_w
+
 let pdc_mw = 1e3 * supply * supply_a
 let pin_mw = 1e3 * input_avg_w
 let freq_hz = f_run
@@ -64,7 +74,7 @@ let vdd_v = supply
 let periods = run_periods
 let window_periods = run_window
 let pavs_dbm = run_pavs
-print pdc_mw pin_mw freq_hz vdd_v pavs_dbm periods window_periods
+print pdc_mw pin_mw driver_bias_mw switch_bias_mw freq_hz vdd_v pavs_dbm periods window_periods
 
 set wr_vecnames
 set wr_singlescale

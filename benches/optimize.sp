@@ -41,14 +41,17 @@ meas tran out_cos_v avg out_cos from=$&t_from to=$&t_to
 meas tran out_sin_v avg out_sin from=$&t_from to=$&t_to
 let load_w = v(out) * i(vout)
 meas tran load_avg_w avg load_w from=$&t_from to=$&t_to
+let drive_w = -v(g) * i(vg)
+meas tran gate_w avg drive_w from=$&t_from to=$&t_to
 
 let idc_ma = -1e3 * supply_a
 let pout_w = 2 * (out_cos_v^2 + out_sin_v^2) / 50
 let pout_dbm = 10 * log10(pout_w / 1e-3)
 let load_dbm = 10 * log10(load_avg_w / 1e-3)
 let drain_eff_pct = 100 * pout_w / (supply * -supply_a)
+let gate_mw = 1e3 * gate_w
 let freq_hz = f_run
 let vdd_v = supply
-print pout_dbm drain_eff_pct vds_peak_v gate_low_v idc_ma freq_hz vdd_v
+print pout_dbm drain_eff_pct gate_mw vds_peak_v gate_low_v idc_ma freq_hz vdd_v
 .endc
 .end

@@ -1,7 +1,7 @@
 * pa35_output: class-E stage with its drawn coils and MIMs, ideal gate drive, 50 ohm load
 
 * signoff or lipwend output sets vdd, temp and freq; gate_high and route_h come from the sizing's
-* bench_params.spice
+* bench_params.spice. The post step (lipwend.outputbench post) fails a drain efficiency above 100 %.
 .param f_drive = {freq}
 .param periods = 40
 .param period = {1 / f_drive}
@@ -42,14 +42,18 @@ meas tran out_cos_v avg out_cos from=$&t_from to=$&t_to
 meas tran out_sin_v avg out_sin from=$&t_from to=$&t_to
 let load_w = v(out) * i(vout)
 meas tran load_avg_w avg load_w from=$&t_from to=$&t_to
+* the bench's own gate source stands in for the driver, so its power is printed beside the efficiency
+let drive_w = -v(g) * i(vg)
+meas tran gate_w avg drive_w from=$&t_from to=$&t_to
 
 let idc_ma = -1e3 * supply_a
 let pout_w = 2 * (out_cos_v^2 + out_sin_v^2) / 50
 let pout_dbm = 10 * log10(pout_w / 1e-3)
 let load_dbm = 10 * log10(load_avg_w / 1e-3)
 let drain_eff_pct = 100 * pout_w / (supply * -supply_a)
+let gate_mw = 1e3 * gate_w
 let freq_hz = f_run
 let vdd_v = supply
-print pout_dbm load_dbm drain_eff_pct vds_peak_v idc_ma freq_hz vdd_v
+print pout_dbm load_dbm drain_eff_pct gate_mw vds_peak_v idc_ma freq_hz vdd_v
 .endc
 .end

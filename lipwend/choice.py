@@ -4,7 +4,8 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
-from . import classe, jobs, spiral, stagesize
+from . import classe, spiral, stagesize
+from .jobs import capped
 from .layout import output as output_layout
 from .spec import Spec
 
@@ -177,7 +178,7 @@ def choose(spec: Spec, fits: dict, scale: dict, corner_list, wiring_per_finger: 
     grid = candidates(spec) if grid is None else list(grid)
     arguments = [(spec, fits, scale, corner_list, wiring_per_finger, feed, floor) for feed, floor in grid]
     if workers > 1 and len(arguments) > 1:
-        with ProcessPoolExecutor(max_workers=jobs.cap(min(workers, len(arguments)))) as pool:
+        with ProcessPoolExecutor(max_workers=capped(min(workers, len(arguments)))) as pool:
             found = list(pool.map(_evaluate, arguments))
     else:
         found = [_evaluate(item) for item in arguments]

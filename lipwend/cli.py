@@ -84,6 +84,7 @@ def command_stage(args):
     print(f"class-E stage at {sizing['network']['f0_hz'] / 1e9:g} GHz, switch {switch}, "
           f"{args.periods} periods; ideal passives, ideal gate drive, no spiral model")
     print(stagebench.table(results))
+    stagebench.check(results)
 
 
 def command_extract(args):
@@ -110,17 +111,21 @@ def command_extract(args):
 
 
 def command_output(args):
-    from . import corners, outputbench, stagesize
+    from . import corners, outputbench, ownextract, stagesize
     sizing = stagesize.read_sizing(args.sizing)
     corner_list = corners.load_corners(args.limits)
     netlist = Path(args.netlist)
     coupling = Path(args.coupling) if args.coupling else netlist.with_suffix(".coupling")
     results = outputbench.run(sizing, netlist, coupling, corner_list, Path(args.root), args.workers)
     params = stagesize.bench_params(sizing)
-    print(f"pa35_output on {netlist} at {sizing['network']['f0_hz'] / 1e9:g} GHz from {args.sizing}, ideal 0 to "
-          f"{params['gate_high']:g} V gate drive, {params['route_h'] * 1e9:g} nH on VDD, with and without the "
-          f"K lines of {coupling}")
+    print(f"{outputbench.output_cell_name(sizing)} on {netlist} at {sizing['network']['f0_hz'] / 1e9:g} GHz from "
+          f"{args.sizing}, ideal 0 to {params['gate_high']:g} V gate drive, {params['route_h'] * 1e9:g} nH on VDD, "
+          f"with and without the K lines of {coupling}")
+    if not outputbench.k_lines(coupling):
+        print(f"{coupling} lists no coil pair (none reached |k| >= {ownextract.K_MIN:g}), so the runs with K lines "
+              "carry none and repeat those without")
     print(outputbench.table(results))
+    outputbench.check(results)
 
 
 def command_predistort(args):

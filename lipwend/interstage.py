@@ -5,8 +5,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import chain, classe, jobs, predistort, spiral, stagebench, twotone
+from . import chain, classe, predistort, spiral, stagebench, twotone
 from . import corners as corner_table
+from .jobs import capped
 from .layout import coil as coil_layout
 
 DRIVE_POWER_W = 3e-3  # gate drive that the driver's budget delivers at f0
@@ -37,7 +38,7 @@ def coil_table(q_floor: float, held, study, f0_hz: float, w_max_um: float, worke
     keys = [(l6, q_floor + step) for step in predistort.Q_STEPS for l6 in predistort.L6_GRID_H]
     arguments = [(l6, q, f0_hz, _sheet(held), _sheet(study), w_max_um) for l6, q in keys]
     if workers > 1:
-        with ProcessPoolExecutor(max_workers=jobs.cap(workers)) as pool:
+        with ProcessPoolExecutor(max_workers=capped(workers)) as pool:
             coils = list(pool.map(_coil, arguments))
     else:
         coils = [_coil(item) for item in arguments]

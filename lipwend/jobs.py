@@ -3,7 +3,7 @@ import os
 VARIABLE = "LIPWEND_JOBS"  # make JOBS=N exports it
 
 
-def cap(workers: int) -> int:
+def capped(workers: int) -> int:
     """workers, but never more than LIPWEND_JOBS where it is set."""
     text = os.environ.get(VARIABLE, "").strip()
     if not text:

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .jobs import cap
+from .jobs import capped
 
 KIT = "ihp-sg13g2"
 DECK = "deck.sp"
@@ -155,7 +155,7 @@ def run_many(jobs, root, workers=1, kit=KIT) -> list[dict[str, float]]:
             raise ValueError(f"job name {name!r} is not a plain folder name")
     if workers < 1:
         raise ValueError(f"workers must be 1 or more, got {workers}")
-    workers = cap(workers)
+    workers = capped(workers)
 
     if workers == 1 or len(jobs) < 2:
         return [_run_job(job, root, kit) for job in jobs]

@@ -1,15 +1,18 @@
 """The output-stage bench on our extracted netlist, with and without the coils' K line, at every corner."""
 
+import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners as corner_table, ngspice, stagesize
+from . import corners as corner_table, ngspice, post, stagesize
 from .ownextract import COIL_INDUCTOR
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "output.sp"
 LIB = ROOT / "models" / "spiral.lib"
-PRINTED = ("pout_dbm", "drain_eff_pct", "vds_peak_v", "idc_ma", "freq_hz", "vdd_v")
+PRINTED = ("pout_dbm", "drain_eff_pct", "gate_mw", "vds_peak_v", "idc_ma", "freq_hz", "vdd_v")
+RUN_LOG = "run.log"  # signoff's name for the deck's output
 DUT = "XDUT"  # the bench's instance of the cell
 CELL = "pa35_output"  # as the bench names it
 
@@ -24,10 +27,13 @@ class Result:
     coupled: bool
     pout_dbm: float
     drain_eff_pct: float
+    gate_mw: float  # from the bench's ideal gate source
     vds_peak_v: float
     idc_ma: float
     freq_hz: float  # as the deck ran
     vdd_v: float
+    drive_eff_pct: float  # Pout over the supply's and the gate source's power
+    failure: str = ""  # why the drain efficiency fails, "" where it holds
 
 
 def k_lines(table: Path) -> list[str]:
@@ -105,15 +111,68 @@ def run(sizing: dict, netlist: Path, table: Path, corner_list, root: Path, worke
                                 PRINTED))
         jobs.append(ngspice.Job(f"{corner.name}_coupled",
                                 deck(corner, netlist, conditions["freq"], params, couplings, cell), PRINTED))
-    values = ngspice.run_many(jobs, root, workers)
-    return [Result(job.name.rsplit("_", 1)[0], job.name.endswith("_coupled"), **{key: found[key] for key in PRINTED})
-            for job, found in zip(jobs, values)]
+    results = []
+    for job, found in zip(jobs, ngspice.run_many(jobs, root, workers)):
+        name = job.name.rsplit("_", 1)[0]
+        coupled = job.name.endswith("_coupled")
+        figures, failure = efficiency(found, f"{name} {'with' if coupled else 'without'} K lines")
+        results.append(Result(name, coupled, **{key: found[key] for key in PRINTED},
+                              drive_eff_pct=figures["drive_eff_pct"], failure=failure))
+    return results
+
+
+def efficiency(found: dict, where="") -> tuple[dict, str]:
+    """The stand-in drive's figures of one run from what the deck printed."""
+    missing = [key for key in ("pout_dbm", "idc_ma", "vdd_v", "gate_mw") if key not in found]
+    if missing:
+        raise OutputBenchError(f"the output bench printed no {missing[0]}")
+    return post.efficiency(1e-3 * 10 ** (found["pout_dbm"] / 10), found["vdd_v"] * found["idc_ma"] * 1e-3,
+                           found["gate_mw"] * 1e-3, where)
+
+
+def check(results: list[Result]):
+    """Every run whose drain efficiency fails, one line each."""
+    failed = [result.failure for result in results if result.failure]
+    if failed:
+        raise post.StandInError("\n".join(failed))
 
 
 def table(results: list[Result]) -> str:
-    lines = ["corner    K line  Pout dBm  drain eff %  peak Vds V  Idc mA",
-             "--------  ------  --------  -----------  ----------  ------"]
+    lines = ["corner    K line  Pout dBm  drain eff %  gate mW  eff with gate %  peak Vds V  Idc mA",
+             "--------  ------  --------  -----------  -------  ---------------  ----------  ------"]
     for result in results:
+        drain = f"{result.drain_eff_pct:5.1f} fail" if result.failure else f"{result.drain_eff_pct:11.1f}"
         lines.append(f"{result.corner:<8}  {'yes' if result.coupled else 'no':<6}  {result.pout_dbm:8.2f}  "
-                     f"{result.drain_eff_pct:11.1f}  {result.vds_peak_v:10.3f}  {result.idc_ma:6.2f}")
+                     f"{drain:>11}  {result.gate_mw:7.2f}  {result.drive_eff_pct:15.1f}  {result.vds_peak_v:10.3f}  "
+                     f"{result.idc_ma:6.2f}")
     return "\n".join(lines)
+
+
+# POST STEP UNDER SIGNOFF
+
+def post_figures(folder) -> dict[str, float]:
+    path = Path(folder) / RUN_LOG
+    try:
+        log = path.read_text(errors="replace")
+    except OSError:
+        raise OutputBenchError(f"{path}: no ngspice output") from None
+    try:
+        found = ngspice.parse(log, Path(folder))
+    except ngspice.NgspiceError as error:
+        raise OutputBenchError(str(error).splitlines()[0]) from None
+    figures, failure = efficiency(found, os.environ.get("SIGNOFF_CORNER", ""))
+    if failure:
+        raise OutputBenchError(failure)
+    return {"drive_eff_pct": figures["drive_eff_pct"]}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["post"]:
+        print("usage: python3 -m lipwend.outputbench post", file=sys.stderr)
+        return 2
+    return post.run("outputbench", (OutputBenchError, post.StandInError), post_figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,7 +9,8 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import corners as corner_table, jobs, outputbench, spec as spec_reader, stagesize
+from . import corners as corner_table, outputbench, spec as spec_reader, stagesize
+from .jobs import capped
 
 ROOT = Path(__file__).resolve().parents[1]
 LOCKED = ROOT / "signoff" / "pa35.limits.toml"
@@ -495,7 +496,7 @@ def main(argv=None) -> int:
     root = Path(args.root)
     root.mkdir(parents=True, exist_ok=True)
     records = {}
-    with ProcessPoolExecutor(max_workers=jobs.cap(args.workers)) as pool:
+    with ProcessPoolExecutor(max_workers=capped(args.workers)) as pool:
         running = [pool.submit(run_case, path, root, args.size_workers, args.bench_workers) for path in paths]
         for done in as_completed(running):
             record = done.result()

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners as corner_table, ngspice, stagesize
+from . import corners as corner_table, ngspice, post, stagesize
 from .classe import SizingError
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "classe_stage.sp"
@@ -42,6 +42,8 @@ class StageResult:
     v_on_v: float
     slope_v_per_period: float
     knee_v: float  # supply less the swing that gives this power in the engine's equation
+    drive_eff_pct: float  # Pout over the supply's and the gate source's power
+    failure: str = ""  # why the drain efficiency fails, "" where it holds
 
 
 def network_values(sizing: dict) -> dict:
@@ -104,17 +106,29 @@ def run(sizing: dict, netlist: Path | None, corner_list, root: Path, workers=1, 
     coil_f = 0.0 if netlist is None else sizing.get("switch", {}).get("coil_ff", 0.0) * 1e-15
     jobs = [ngspice.Job(corner.name, deck(corner, network, text, gate_high_v, periods, coil_f), PRINTED)
             for corner in corner_list]
-    results = ngspice.run_many(jobs, root, workers)
-    return [StageResult(corner=corner.name, **{key: values[key] for key in PRINTED},
-                        knee_v=knee_v(network, corner.vdd, values["pout_w"]))
-            for corner, values in zip(corner_list, results)]
+    results = []
+    for corner, values in zip(corner_list, ngspice.run_many(jobs, root, workers)):
+        figures, failure = post.efficiency(values["pout_w"], corner.vdd * values["idc_a"], values["gate_w"],
+                                           corner.name)
+        results.append(StageResult(corner=corner.name, **{key: values[key] for key in PRINTED},
+                                   knee_v=knee_v(network, corner.vdd, values["pout_w"]),
+                                   drive_eff_pct=figures["drive_eff_pct"], failure=failure))
+    return results
+
+
+def check(results: list[StageResult]):
+    """Every corner whose drain efficiency fails, one line each."""
+    failed = [result.failure for result in results if result.failure]
+    if failed:
+        raise post.StandInError("\n".join(failed))
 
 
 def table(results: list[StageResult]) -> str:
-    lines = ["corner    Pout dBm  drain eff %  peak Vds V  Idc mA  gate mW  Vds at turn-on V  knee V",
-             "--------  --------  -----------  ----------  ------  -------  ----------------  ------"]
+    lines = ["corner    Pout dBm  drain eff %  gate mW  eff with gate %  peak Vds V  Idc mA  Vds at turn-on V  knee V",
+             "--------  --------  -----------  -------  ---------------  ----------  ------  ----------------  ------"]
     for result in results:
-        lines.append(f"{result.corner:<8}  {result.pout_dbm:8.2f}  {result.drain_eff_pct:11.1f}  "
-                     f"{result.vds_peak_v:10.3f}  {1e3 * result.idc_a:6.2f}  {1e3 * result.gate_w:7.2f}  "
+        drain = f"{result.drain_eff_pct:5.1f} fail" if result.failure else f"{result.drain_eff_pct:11.1f}"
+        lines.append(f"{result.corner:<8}  {result.pout_dbm:8.2f}  {drain:>11}  {1e3 * result.gate_w:7.2f}  "
+                     f"{result.drive_eff_pct:15.1f}  {result.vds_peak_v:10.3f}  {1e3 * result.idc_a:6.2f}  "
                      f"{result.v_on_v:16.3f}  {result.knee_v:6.3f}")
     return "\n".join(lines)

@@ -6,7 +6,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from . import cells, classe, corners as corner_table, jobs, ngspice, optimize, outputbench, spiral, stagesize
+from . import cells, classe, corners as corner_table, ngspice, optimize, outputbench, spiral, stagesize
+from .jobs import capped
 from .layout import output as output_layout, switch as switch_layout
 from .optimize import Evaluation, Row, Variable
 from .spec import Spec
@@ -132,7 +133,7 @@ class Evaluator:
         built, jobs = [], []
         arguments = [(self.spec, self.fits, self.corners, point, self.wiring) for point in points]
         if self.workers > 1 and len(points) > 1:
-            with ProcessPoolExecutor(max_workers=jobs.cap(min(self.workers, len(points)))) as pool:
+            with ProcessPoolExecutor(max_workers=capped(min(self.workers, len(points)))) as pool:
                 outcomes = list(pool.map(_build, arguments))
         else:
             outcomes = [_build(item) for item in arguments]

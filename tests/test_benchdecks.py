@@ -91,3 +91,76 @@ def test_switch_bench_at_the_row_frequency(tmp_path, freq):
 def test_switch_bench_leaves_the_idle_current_to_the_bias_bench(tmp_path):
     values = ngspice.run(switch_deck(3.5e9, "ss_hot"), tmp_path, ("ron_ohm",))
     assert "idle_ma" not in values
+
+
+# GATE DRIVE POWER OF THE OUTPUT BENCH
+# A 1 V sine into 2 ohm and 1 pF in series takes omega^2 C^2 V^2 R / 2, within 0.2 % at omega R C = 0.044.
+
+def test_gate_power_against_a_series_rc_by_hand(tmp_path):
+    sizing = stagesize.read_sizing(SIZING)
+    deck = outputbench.deck(corner("tt"), CASES / "gate_rc_output.spice", 3.5e9, stagesize.bench_param_text(sizing))
+    lines = deck.splitlines()
+    [drive] = [number for number, line in enumerate(lines) if line.split()[:1] == ["VG"]]
+    lines[drive] = "VG g 0 dc 0 sin(0 1 {f_drive})"
+    values = ngspice.run("\n".join(lines) + "\n", tmp_path, expect=("gate_mw",))
+    omega = 2 * math.pi * 3.5e9
+    assert values["gate_mw"] == pytest.approx(1e3 * omega**2 * (1e-12) ** 2 * 1.0**2 * 2 / 2, rel=0.05)
+
+
+def test_output_command_names_the_sizing_cell_and_an_empty_pair_table(tmp_path, capsys):
+    from lipwend import cli
+    sizing = stagesize.read_sizing(SIZING)
+    sizing["output"] = sizing["output"] | {"name": "other_output"}
+    path = tmp_path / "sizing.toml"
+    path.write_text(stagesize.to_toml(sizing, "test copy of the committed sizing with another output cell"))
+    status = cli.main(["output", str(path), "--netlist", str(CASES / "other_output.spice"), "--coupling",
+                       str(CASES / "no_pairs.coupling"), "--limits", str(LIMITS), "--root", str(tmp_path / "runs"),
+                       "--workers", "2"])
+    out = capsys.readouterr().out
+    assert status == 0
+    assert out.splitlines()[0].startswith("other_output on ")
+    assert "pa35_output" not in out
+    assert "lists no coil pair (none reached |k| >= 0.005)" in out
+    assert "gate mW" in out
+
+
+# POST STEP OF THE OUTPUT BENCH UNDER SIGNOFF
+
+def post_folder(tmp_path, **values):
+    found = {"pout_dbm": 7.0, "drain_eff_pct": 55.0, "gate_mw": 20.0, "vds_peak_v": 1.9, "idc_ma": 13.0,
+             "freq_hz": 3.5e9, "vdd_v": 0.7} | values
+    (tmp_path / "run.log").write_text("".join(f"{key} = {value}\n" for key, value in found.items()
+                                              if value is not None))
+    return tmp_path
+
+
+def test_post_step_prints_the_efficiency_with_the_gate_counted(tmp_path):
+    # 5.012 mW out of 9.1 mW from VDD and 20 mW from the gate source
+    figures = outputbench.post_figures(post_folder(tmp_path))
+    assert figures["drive_eff_pct"] == pytest.approx(100 * 10 ** 0.7 / (9.1 + 20.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("idc_ma, fails", [(10 ** 0.7 / 0.7 * 1.001, False), (10 ** 0.7 / 0.7 * 0.999, True)])
+def test_post_step_fails_just_past_100_percent(tmp_path, idc_ma, fails):
+    folder = post_folder(tmp_path, idc_ma=idc_ma)
+    if fails:
+        with pytest.raises(outputbench.OutputBenchError, match="above 100 %.*gate-drain capacitance"):
+            outputbench.post_figures(folder)
+    else:
+        assert outputbench.post_figures(folder)["drive_eff_pct"] < 100
+
+
+@pytest.mark.parametrize("edit, message", [({"gate_mw": None}, "printed no gate_mw"),
+                                           ({"idc_ma": "x"}, "not a number")])
+def test_post_step_fails_on_a_missing_or_garbled_figure(tmp_path, edit, message):
+    folder = post_folder(tmp_path, **edit)
+    with pytest.raises(outputbench.OutputBenchError, match=message):
+        outputbench.post_figures(folder)
+
+
+def test_post_step_without_a_run_log_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert outputbench.main(["post"]) == 1
+    assert "no ngspice output" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert outputbench.main(["post"]) == 2

@@ -319,3 +319,10 @@ def test_drain_peak_is_the_waveform_peak(tmp_path):
     inside = (data["time"] >= t_from) & (data["time"] <= t_to)
     assert values["vds_peak_v"] == pytest.approx(float(np.max(data["drain_v"][inside])), rel=1e-6)
     assert values["pin_mw"] < 10 ** (-3 / 10)
+
+
+def test_tx_bench_prints_the_power_of_its_stand_in_sources(tmp_path):
+    # the stand-in load holds its switch gate at 1.25 V through 10 kohm into 27 ohm at DC: 1.25^2 / 10027 ohm
+    values = driverbench.run(driverbench.TX_BENCH, corner("tt"), tmp_path, {"freq": F0, "pin_dbm": -3}, STAND_IN, LOAD)
+    assert values["switch_bias_mw"] == pytest.approx(1e3 * 1.25**2 / 10027, rel=0.02)
+    assert math.isfinite(values["driver_bias_mw"])

@@ -3,12 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import classe, corners, stagebench, stagesize
+from lipwend import classe, corners, post, stagebench, stagesize
 from lipwend.classe import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pa35.limits.toml"
 SIZING = ROOT / "design" / "pa35" / "sizing.toml"
+SCHEMATIC = ROOT / "design" / "pa35" / "pa35_switch.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "pa35_switch.spice"
 
 
@@ -90,6 +91,53 @@ def test_extracted_switch_turns_on_near_zero_voltage(extracted):
     assert result.v_on_v < 0.1 * result.vds_peak_v
 
 
+# DRAIN EFFICIENCY WITH THE IDEAL GATE DRIVE
+# The ideal pulse pushes part of its power into the drain through Cgd, which the supply's power leaves out.
+
+def test_schematic_switch_run_fails_on_its_drain_efficiency(capsys, tmp_path):
+    from lipwend import cli
+    status = cli.main(["stage", str(SIZING), "--switch", str(SCHEMATIC), "--limits", str(LIMITS), "--corner", "tt",
+                       "--root", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert status == 2
+    assert "drain efficiency at tt" in captured.err and "is above 100 %" in captured.err
+    assert "gate-drain capacitance" in captured.err
+    [row] = [line for line in captured.out.splitlines() if line.startswith("tt ")]
+    assert "fail" in row
+
+
+@pytest.fixture(scope="module")
+def extracted_corners(tmp_path_factory):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; `make extract` writes it from the committed sizing")
+    return stagebench.run(stagesize.read_sizing(SIZING), EXTRACTED, corners.load_corners(LIMITS),
+                          tmp_path_factory.mktemp("extracted_corners"), workers=5)
+
+
+def test_extracted_switch_counts_its_gate_drive(extracted_corners):
+    for result in extracted_corners:
+        assert result.gate_w > 0
+        supply_w = corner(result.corner).vdd * result.idc_a
+        assert result.drive_eff_pct == pytest.approx(100 * result.pout_w / (supply_w + result.gate_w), rel=1e-9)
+        assert result.drive_eff_pct < result.drain_eff_pct
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on the extracted 90-finger switch the ideal 0 to 2.5 V pulse "
+                   "takes the drain efficiency to 100.2 % at ss_hot, because part of its 16 mW reaches the load "
+                   "through Cgd; the tx bench with the driver in its place replaces this stand-in")
+def test_extracted_switch_drain_efficiency_holds_at_every_corner(extracted_corners):
+    assert [result.failure for result in extracted_corners if result.failure] == []
+
+
+def test_check_names_every_failing_corner():
+    rows = [stagebench.StageResult(name, 0.01, 5e-3, 7.0, 5e-3, 1e-3, 70.0, 2.0, 0.1, 0.5, 0.12, 58.0, failure)
+            for name, failure in (("tt", ""), ("ss_hot", "ss_hot too high"), ("ff_cold", "ff_cold too high"))]
+    with pytest.raises(post.StandInError) as raised:
+        stagebench.check(rows)
+    assert str(raised.value).splitlines() == ["ss_hot too high", "ff_cold too high"]
+    stagebench.check(rows[:1])
+
+
 # BAD INPUT
 
 def test_knee_from_power_by_hand():
@@ -124,7 +172,7 @@ def test_missing_gate_drive_fails(tmp_path):
 
 
 def test_table_lists_every_corner_in_order():
-    rows = [stagebench.StageResult(name, 0.01, 5e-3, 7.0, 5e-3, 1e-3, 70.0, 2.0, 0.1, 0.5, 0.12)
+    rows = [stagebench.StageResult(name, 0.01, 5e-3, 7.0, 5e-3, 1e-3, 70.0, 2.0, 0.1, 0.5, 0.12, 58.0)
             for name in ("ss_hot", "tt")]
     lines = stagebench.table(rows).splitlines()
     assert [line.split()[0] for line in lines[2:]] == ["ss_hot", "tt"]

@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lipwend import bias, clampstudy, corners as corner_table, jobs, ngspice, spec as spec_reader, stagesize  # noqa: E402
+from lipwend import bias, clampstudy, corners as corner_table, ngspice, spec as spec_reader, stagesize  # noqa: E402
+from lipwend.jobs import capped  # noqa: E402
 
 AMPLITUDE_V = 1.6  # through 5 ohm and C6, 2.4 to 2.5 V peak to peak at the gate, the sizing's drive
 SOURCE_OHM = 5.0
@@ -85,7 +86,7 @@ def main(argv=None):
                          str(folder / "twotone"), args.reuse))
             cases.append((label, corner, folder))
 
-    with ProcessPoolExecutor(max_workers=jobs.cap(args.workers)) as pool:
+    with ProcessPoolExecutor(max_workers=capped(args.workers)) as pool:
         for name in pool.map(_run, jobs):
             print(f"done {name}", flush=True)
 
