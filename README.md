@@ -6,12 +6,18 @@ Lipwend sizes, draws and signs off class-E transmit stages on IHP SG13G2. The fi
 
 On a fresh machine, from the repository root:
 
-    make pa35     # sizes and draws the switch, the output stage, the driver and the bias from specs/pa35.toml, extracts them, signs them off, compares with the sizing, runs the stage and output benches, sizes the interstage
+    make pa35     # sizes and draws the switch, the output stage, the driver and the bias from specs/pa35.toml, extracts them, signs them off, compares with the sizing, runs the output bench, sizes the interstage
     make test     # passes the tests
 
-Both install the Python package first (`pip install -e '.[test]'`). `make pa35` rewrites design/pa35 from the specification, and CI fails if that changes a committed file.
+Both first run `make deps`, which creates the project's own Python environment in .venv (`python3 -m venv .venv`) and installs the package there (`pip install -e '.[test]'`), so a distribution's python3 that refuses a system-wide install (PEP 668) is never written to. Every target runs .venv/bin/python, and the Makefile puts .venv/bin first on PATH, because signoff's post steps and bench commands call `python3`. To run `lipwend` or `signoff` by hand, activate the environment first (`. .venv/bin/activate`). A python3 without the venv module (Debian's python3 without python3-venv) stops `make deps`, and .ci/run installs that package with apt. `make pa35` rewrites design/pa35 from the specification, and CI fails if that changes a committed file.
 
-The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the driver delivers a tenth of the drive that the interstage needs, and the planned faults' patches are not written. The eight stretch rows of the specification are printed as not measured until the tx, sp and twotone benches exist; they gate nothing, so they have no pending row. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
+`make JOBS=N` caps every parallel step at N cores: the workers of each `lipwend` command, `signoff run -j` and `signoff extract -j`, the case runner of `make specs`, and every process pool inside the package, which reads the cap from LIPWEND_JOBS. The default is the machine's core count.
+
+The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the driver delivers a tenth of the drive that the interstage needs, and the planned faults' patches are not written. The eight stretch rows of the specification stand in signoff/pending as stretch:ROW with what is missing, and the macro's symbol, Verilog-A model and datasheet as views:symbol, views:verilog_a and views:datasheet, because signoff prints an unmeasured stretch row without failing it. The macro's LEF is named in signoff/pa35.toml, so its missing file stands open as pa35:lef:pa35. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
+
+Every bench that holds an ideal source or a fixed load in place of a neighbouring stage prints what that stand-in delivers or absorbs. The output, stage and optimiser benches print the power of their ideal gate source (gate mW) beside the drain efficiency and the efficiency with that power counted. A drain efficiency above 100 % fails the run with its cause named, in `lipwend stage`, `lipwend output` and the output bench's post step under signoff (lipwend.outputbench post). The driver benches' load, design/pa35/driver_load.spice, holds the switch gate at 1.25 V through 10 kohm, not on the clamp of pa35_bias, and driver_tx prints the power of that source (switch_bias_mw) and of the driver's own VB source (driver_bias_mw). The chain's tx bench replaces these stand-ins.
+
+`make stage` is not part of `make pa35`. On the committed design the ideal 0 to 2.5 V pulse takes the stage bench's drain efficiency to 105 to 114 % on the schematic switch and to 100.2 % at ss_hot on the extracted one, so the command prints its table and fails (listed misses below).
 
 ## Sizing another specification
 
@@ -78,7 +84,7 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | specification set (tests/cases/specs, lipwend.specs) | `make specs`, outside CI: each case sized, drawn, through signoff drc and lvs on a configuration written for it, and on the output bench at tt, ss_hot and ff_cold; doc/specs.rst (generated) |
 | layout generators (lipwend.layout) | multi-finger sg13_hv_nmos, cap_cmim plates and the cell pa35_switch, drawn from layers in klayout.db |
 | switch bench (benches/switch.sp) | runs at the five corners on the extracted cell (RC); `make compare` (lipwend.switchcompare) holds it against the sizing |
-| class-E stage bench (benches/classe_stage.sp, lipwend.stagebench) | the sized network with ideal passives around pa35_switch at the five corners; `make stage` prints schematic and extracted tables |
+| class-E stage bench (benches/classe_stage.sp, lipwend.stagebench) | the sized network with ideal passives around pa35_switch at the five corners; `make stage` prints schematic and extracted tables with the ideal gate source's power, and fails where the drain efficiency passes 100 % (outside `make pa35`) |
 | spiral model (lipwend.spiral, models/spiral.lib, lipwend.filaments) | modified Wheeler with the current-sheet check, series R from the corner's sheet resistances with temperature, skin effect, current crowding fitted to a multi-filament solution, and crossover vias, an R ladder in the lib fitted at DC, f0 and 4f0, oxide and crossover capacitance, Neumann coupling, least coil above a Q floor |
 | coil generator (lipwend.layout.coil) | octagonal TopMetal2 coil, a TopMetal2 piece per turn, TopMetal1 crossovers, IND markers; the kit's deck reads its w, s, d and nr_r exactly |
 | own extraction (lipwend.ownextract, lipwend.coilcheck) | coil check (one net LA to LB, no other net, DC resistance within 10 % of the model), geometry check, Magic RC on the rest, the spiral model with explicit oxide capacitance, coupling table |
@@ -102,6 +108,7 @@ These tests stay in as expected failures and do not fail CI:
 | tests/test_ownextract.py, strapped coil | a strapped coil is refused by the extraction for the same reason |
 | tests/test_stagebench.py, test_extracted_switch_power_current_and_peak | the engine's Pout is 1.18 dB under the stage bench on the extracted 900 um switch of the optimiser's design, whose knee is under the 0.15 V assumed |
 | tests/test_predistort_model.py, test_b3_predicted_within_5_percent | the first-order model of the interstage's b3 is 7.3 % off the ngspice fit on a stand-in gate |
+| tests/test_stagebench.py, test_extracted_switch_drain_efficiency_holds_at_every_corner | on the extracted switch the ideal gate pulse takes the stage bench's drain efficiency to 100.2 % at ss_hot, because part of its 16 mW reaches the load through Cgd; on the schematic switch it gives 105 to 114 % at every corner (test_schematic_switch_run_fails_on_its_drain_efficiency holds that run's failure), so `make stage` fails |
 | tests/test_layout.py, test_switch_tap_leaves_no_metal2_notch | at 80 fingers with two 11.15 um MIM plates the switch's VSS tap sits 0.145 um above the source bus on Metal2, so band35_p2 of the case set fails drc (M2.b); closing the gap joined D, G and VSS in our extraction |
 
 The case set of `make specs` lists its own misses at the end of doc/specs.rst (cases whose Pout at ss_hot on the output bench lies less than 1 dB above the power asked, and any step that failed). They do not fail CI, which does not run `make specs`.
