@@ -17,6 +17,7 @@ CD0_MAX = 1.3  # drain capacitance at 0 V, as a multiple of the shunt value
 RON_EXTRACTION_MARGIN = 0.9  # schematic Ron held below this share of its limit, for wiring
 BENCH_PARAMS = "bench_params.spice"  # beside sizing.toml
 RATING_MARGIN_V = 0.15  # peak Vds at the highest supply held this far below the rating
+FILE_MODE = 0o644  # every file that write_atomic places
 
 
 def ron_ratio_limit(ron_ratio, loss_factor):
@@ -418,9 +419,11 @@ def write_atomic(files: dict, folder: Path):
     try:
         for name, text in files.items():
             handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{name}.")
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
             staged.append((temporary, folder / name))
+            with os.fdopen(handle, "w") as stream:
+                # mkstemp opens 0600; set the mode outright so that the umask plays no part
+                os.fchmod(stream.fileno(), FILE_MODE)
+                stream.write(text)
         for temporary, target in staged:
             os.replace(temporary, target)
     finally:

@@ -1,6 +1,7 @@
 import dataclasses
 import hashlib
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -232,6 +233,31 @@ def test_sizing_elsewhere_leaves_the_project_alone(tmp_path, monkeypatch):
     assert sizing["network"]["f0_hz"] == 2.4e9
     assert (sizing["spec"]["f_low_hz"], sizing["spec"]["f_high_hz"]) == (2.2e9, 2.6e9)
     assert (tmp_path / "work" / "devices").is_dir() and (tmp_path / "work" / "wiring").is_dir()
+    assert {path.stat().st_mode & 0o7777 for path in (tmp_path / "design").iterdir()} == {0o644}
+
+
+# FILES WRITTEN
+
+@pytest.mark.parametrize("umask", [0o077, 0o022, 0o000])
+def test_written_files_are_0644_whatever_the_umask(tmp_path, umask):
+    (tmp_path / "a.toml").write_text("a = 0\n")
+    (tmp_path / "a.toml").chmod(0o600)
+    kept = os.umask(umask)
+    try:
+        stagesize.write_atomic({"a.toml": "a = 1\n", "b.spice": "* b\n"}, tmp_path)
+    finally:
+        os.umask(kept)
+    assert {path.name: path.stat().st_mode & 0o7777 for path in tmp_path.iterdir()} == {"a.toml": 0o644,
+                                                                                       "b.spice": 0o644}
+    assert (tmp_path / "a.toml").read_text() == "a = 1\n"
+
+
+def test_failed_write_leaves_nothing(tmp_path):
+    (tmp_path / "a.toml").write_text("a = 0\n")
+    with pytest.raises(UnicodeEncodeError):
+        stagesize.write_atomic({"a.toml": "a = 1\n", "b.spice": "* \ud800\n"}, tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == ["a.toml"]
+    assert (tmp_path / "a.toml").read_text() == "a = 0\n"
 
 
 # RUN CONDITIONS OF OUR OWN BENCHES
