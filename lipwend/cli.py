@@ -29,6 +29,15 @@ def command_size(args):
     print(f"sizing in {args.out}, work files in {build}")
 
 
+def command_limits(args):
+    from . import corners, limits
+    spec = spec_reader.load(args.spec)
+    path = limits.write_limits(Path(args.out), spec, Path(args.locked))
+    supplies = ", ".join(f"{corner.name} {corner.vdd:g} V" for corner in corners.load_corners(path))
+    print(f"corners of {args.locked} at the supply of {args.spec}: {supplies}")
+    print(f"written {path}")
+
+
 def command_draw(args):
     from . import stagesize
     from .layout import output, switch
@@ -216,6 +225,12 @@ def main(argv=None):
     size.add_argument("--point", help="the optimiser's optimized.toml, whose point replaces the power-based sizing")
     size.set_defaults(run=command_size)
 
+    limits = commands.add_parser("limits", help="the locked corners moved to a specification's supply")
+    limits.add_argument("spec")
+    limits.add_argument("--out", required=True, help="limits file to write, for --limits of the other commands")
+    limits.add_argument("--locked", default="signoff/pa35.limits.toml", help="limits file whose corners are moved")
+    limits.set_defaults(run=command_limits)
+
     draw = commands.add_parser("draw", help="draw the switch, output, driver and bias cells from a sizing file")
     draw.add_argument("sizing", nargs="?", default="design/pa35/sizing.toml")
     draw.add_argument("--out", required=True, help="folder of the GDS files")
@@ -302,6 +317,7 @@ def main(argv=None):
         args.run(args)
     except (spec_reader.SpecError, classe.SizingError, magicrun.ExtractError, coilcheck.CoilError,
             ngspice.NgspiceError, ValueError, RuntimeError, spiral.SpiralError) as error:
-        print(f"lipwend {args.command}: error: {error}", file=sys.stderr)
+        message = " ".join(str(error).split())
+        print(f"lipwend {args.command}: error: {message}", file=sys.stderr)
         return 2
     return 0

@@ -79,7 +79,11 @@ def load_corners(limits_path) -> list[Corner]:
         raise ValueError(f"{path}: no such limits file") from None
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: not valid TOML: {error}") from None
+    return corners_of(data, path)
 
+
+def corners_of(data: dict, path) -> list[Corner]:
+    """The corners of a limits file's parsed tables; path names it in the errors."""
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:
         raise ValueError(f"{path}: corner tables missing")

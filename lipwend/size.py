@@ -19,7 +19,8 @@ def check_supply(spec: Spec, corner_list):
         raise SizingError("the limits file holds no tt corner")
     if not math.isclose(spec.vdd_v, typical[0].vdd, rel_tol=1e-9):
         raise SizingError(f"supply {spec.vdd_v:g} V of the specification differs from the tt corner's "
-                          f"{typical[0].vdd:g} V; size it against a limits file whose corners sit at its supply")
+                          f"{typical[0].vdd:g} V; write a limits file at its supply with `lipwend limits "
+                          f"{spec.path} --out FILE` and pass it as --limits")
 
 
 def run(spec: Spec, limits_path, out: Path, workers: int, build: Path, point: dict | None = None):

@@ -130,8 +130,8 @@ def size_command(tmp_path, spec_path):
      "0.15 V margin", False),
     ([("vdd_v = 0.700", "vdd_v = 1.000")],
      "peak drain voltage 3.864 V at supply 1.050 V (3.680 times the supply) exceeds the rating 3.000 V", False),
-    ([("vdd_v = 0.700", "vdd_v = 0.738")], "supply 0.738 V of the specification differs from the tt corner's 0.7 V",
-     False),
+    ([("vdd_v = 0.700", "vdd_v = 0.738")], "supply 0.738 V of the specification differs from the tt corner's 0.7 V; "
+     "write a limits file at its supply with `lipwend limits", False),
     ([("f_high_hz = 3.8e9\nf0_hz = 3.5e9", "f_high_hz = 14e9\nf0_hz = 13.9e9")], "switch Ron x Cd", True),
     ([("coil_w_max_um = 16", "coil_w_max_um = 2.5")], "stops at coil_q", True),
 ])

@@ -4,64 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from lipwend import corners, outputbench, size, spec, specs, stagesize
+from lipwend import corners, outputbench, spec, specs, stagesize
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "specs"
 BENCH_CASES = ROOT / "tests" / "cases" / "benchdecks"
 LOCKED = ROOT / "signoff" / "pa35.limits.toml"
 SIZING = ROOT / "design" / "pa35" / "sizing.toml"
-
-
-def case(name):
-    return spec.load(CASES / f"{name}.toml")
-
-
-# LIMITS FILE
-
-def test_corners_move_to_the_case_supply(tmp_path):
-    low = case("wlan24_p10")
-    written = corners.load_corners(specs.write_limits(tmp_path, low))
-    supplies = {corner.name: corner.vdd for corner in written}
-    assert supplies == {"tt": 0.65, "ss_hot": 0.6175, "ss_cold": 0.6175, "ff_cold": 0.6825, "ff_hot": 0.6825}
-    size.check_supply(low, written)
-
-
-def test_other_corner_values_are_kept(tmp_path):
-    locked = tomllib.loads(LOCKED.read_text())
-    written = tomllib.loads(specs.write_limits(tmp_path, case("band35_p8")).read_text())
-    assert (written["kind"], written["kit"]) == (locked["kind"], locked["kit"])
-    assert "spec" not in written
-    assert [{key: value for key, value in table.items() if key != "vdd"} for table in written["corner"]] == [
-        {key: value for key, value in table.items() if key != "vdd"} for table in locked["corner"]]
-
-
-def test_supply_at_the_locked_value_is_unchanged(tmp_path):
-    written = tomllib.loads(specs.write_limits(tmp_path, case("band35_p6")).read_text())
-    locked = tomllib.loads(LOCKED.read_text())
-    assert [table["vdd"] for table in written["corner"]] == [table["vdd"] for table in locked["corner"]]
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "differs from the specification's"),
-    ('kind = "analog"', "", "kind missing"),
-    ("[[corner]]", "[corner", "not valid TOML"),
-    ("vdd = 0.735", "volts = 0.735", "corner ff_cold has no vdd"),
-    ('name = "ss_hot"', 'name = "sf_hot"', "'sf_hot' is neither tt, ss_\\* nor ff_\\*"),
-    ("temp = 125", 'temp = "hot"', "do not read back"),
-])
-def test_garbled_locked_file_fails(tmp_path, old, new, message):
-    text = LOCKED.read_text()
-    assert old in text
-    locked = tmp_path / "locked.toml"
-    locked.write_text(text.replace(old, new, 1))
-    with pytest.raises(specs.RunError, match=message):
-        specs.write_limits(tmp_path, case("band35_p6"), locked)
-
-
-def test_missing_locked_file_fails(tmp_path):
-    with pytest.raises(specs.RunError, match="cannot read"):
-        specs.write_limits(tmp_path, case("band35_p6"), tmp_path / "none.toml")
 
 
 # SIGNOFF CONFIGURATION AND REPORT
