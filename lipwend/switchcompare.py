@@ -3,6 +3,7 @@
 import csv
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 from .classe import SizingError
 from .stagesize import RON_EXTRACTION_MARGIN, read_sizing
@@ -63,8 +64,19 @@ def read_values(path: Path, freq_hz: float):
     return values
 
 
-def compare(sizing: dict, values: dict):
-    """Rows of (row, corner, predicted, extracted, verdict); a verdict other than 'ok' is a miss."""
+class Row(NamedTuple):
+    row: str
+    corner: str
+    predicted: float
+    extracted: float
+    difference: str  # in the window's terms
+    window: str
+    verdict: str  # "ok" or "miss"
+
+
+def compare(sizing: dict, values: dict) -> list[Row]:
+    """Every row against its window; Ron may only rise, by the wiring that the sizing left room for, and each
+    capacitance may lie CD_TOLERANCE either side of its prediction."""
     try:
         predicted = sizing["predicted"]
         ron_max = sizing["limits"]["ron_max_ohm"]
@@ -86,14 +98,21 @@ def compare(sizing: dict, values: dict):
                 # the bench adds the wiring that the sizing left room for
                 wiring_ohm = ron_max - expected if by_point else (1 - RON_EXTRACTION_MARGIN) * ron_max
                 excess = measured - expected
-                verdict = "ok" if 0 <= excess <= wiring_ohm else (
-                    f"wiring {excess:.3f} ohm outside 0 to {wiring_ohm:.3f} ohm")
+                ok = 0 <= excess <= wiring_ohm
+                difference, window = f"{excess:+.3f} ohm", f"0 to {wiring_ohm:+.3f} ohm"
             else:
                 ratio = measured / expected
-                verdict = "ok" if abs(ratio - 1) <= CD_TOLERANCE else (
-                    f"{(ratio - 1) * 100:+.1f} % from the prediction, beyond {CD_TOLERANCE:.0%}")
-            result.append((row, corner, expected, measured, verdict))
+                ok = abs(ratio - 1) <= CD_TOLERANCE
+                difference, window = f"{(ratio - 1) * 100:+.2f} %", f"+/- {CD_TOLERANCE * 100:g} %"
+            result.append(Row(row, corner, expected, measured, difference, window, "ok" if ok else "miss"))
     return result
+
+
+def table(rows: list[Row]) -> str:
+    lines = [f"{'row':<18}{'corner':<9}{'predicted':>11}{'extracted':>11}{'difference':>14}  {'window':<18}verdict"]
+    lines += [f"{item.row:<18}{item.corner:<9}{item.predicted:>11.4g}{item.extracted:>11.4g}{item.difference:>14}  "
+              f"{item.window:<18}{item.verdict}" for item in rows]
+    return "\n".join(lines)
 
 
 def run(sizing_path: Path, values_path: Path):
@@ -106,8 +125,17 @@ def run(sizing_path: Path, values_path: Path):
     except (KeyError, TypeError, ValueError):
         raise CompareError(f"{sizing_path} has no [network] f0_hz") from None
     rows = compare(sizing, read_values(values_path, freq_hz))
-    lines = [f"{'row':<18}{'corner':<9}{'predicted':>11}{'extracted':>11}  verdict"]
-    lines += [f"{row:<18}{corner:<9}{expected:>11.4g}{measured:>11.4g}  {verdict}"
-              for row, corner, expected, measured, verdict in rows]
-    misses = sum(verdict != "ok" for *_, verdict in rows)
-    return "\n".join(lines), misses
+    misses = sum(item.verdict != "ok" for item in rows)
+    return table(rows) + "\n" + windows(sizing), misses
+
+
+def windows(sizing: dict) -> str:
+    ron_max = sizing["limits"]["ron_max_ohm"]
+    if "point" in sizing:
+        ron = (f"Ron may rise from its prediction up to its {ron_max:.3f} ohm limit, the room that a width set by the "
+               "optimiser leaves for wiring, and never fall.")
+    else:
+        share = 1 - RON_EXTRACTION_MARGIN
+        ron = (f"Ron may rise by the {share * ron_max:.3f} ohm that the sizing left for wiring ({share * 100:g} % of "
+               f"its {ron_max:.3f} ohm limit), and never fall.")
+    return f"{ron} Each capacitance may lie {CD_TOLERANCE * 100:g} % either side of its prediction."

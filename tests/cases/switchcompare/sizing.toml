@@ -1,4 +1,7 @@
 # two corners; Ron wiring allowance 0.1 * 3.5 = 0.35 ohm
+[network]
+f0_hz = 3.5e9
+
 [limits]
 ron_max_ohm = 3.5
 
