@@ -546,13 +546,17 @@ def check_ratings(network: LoadNetwork, vds_max_v, vdd_max_v=None, margin_v=0.0)
     Cgd, and below this bound.
     """
     vdd = network.vdd_v if vdd_max_v is None else vdd_max_v
-    ratio = (network.vds_peak_v - network.knee_v) / (network.vdd_v - network.knee_v)
+    ratio = peak_ratio(network)
     peak = ratio * vdd
     if not peak <= vds_max_v - margin_v:
         raise SizingError(f"peak drain voltage {peak:.3f} V at supply {vdd:.3f} V ({ratio:.3f} times the supply) "
-                          f"exceeds the rating {vds_max_v:.3f} V less its {margin_v:g} V margin; lower the supply "
-                          "or raise the feed ratio")
+                          f"exceeds the rating {vds_max_v:.3f} V less its {margin_v:g} V margin")
     return peak
+
+
+def peak_ratio(network: LoadNetwork) -> float:
+    """Peak drain voltage over the supply, knee left out."""
+    return (network.vds_peak_v - network.knee_v) / (network.vdd_v - network.knee_v)
 
 
 def switch_width_um(network: LoadNetwork, ron_w_ohm_um, ron_ratio):

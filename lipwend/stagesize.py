@@ -86,7 +86,28 @@ def at_point(spec: Spec, point: dict) -> Spec:
 
 
 def check_rating(spec: Spec, network: classe.LoadNetwork) -> float:
-    return classe.check_ratings(network, spec.design.vds_max_v, spec.vdd_max_v, RATING_MARGIN_V)
+    """Peak drain voltage at the highest supply; a refusal names the supply keys that bring it under the rating.
+
+    The feed ratio is not offered because the sizing chooses it, nor the power, which moves the peak ratio by
+    under 1 %. The tolerance given is exact. The supply is only "about", because the peak ratio moves a little
+    with it (3.680 at 0.85 V, 3.698 at 0.737 V in band35_p5_v85) and a solve per trial supply takes 0.4 s.
+    """
+    try:
+        return classe.check_ratings(network, spec.design.vds_max_v, spec.vdd_max_v, RATING_MARGIN_V)
+    except classe.SizingError as error:
+        highest = (spec.design.vds_max_v - RATING_MARGIN_V) / classe.peak_ratio(network)
+        vdd = floored(highest / (1 + spec.tolerance_pct / 100), 3)
+        if highest > spec.vdd_v:
+            advice = (f"lower supply.vdd_v to about {vdd:.3f} V or supply.tolerance_pct to "
+                      f"{floored((highest / spec.vdd_v - 1) * 100, 2):.2f} % in the specification")
+        else:
+            advice = (f"lower supply.vdd_v to about {vdd:.3f} V in the specification, at its {spec.tolerance_pct:g} % "
+                      "supply.tolerance_pct")
+        raise classe.SizingError(f"{error}; {advice}") from None
+
+
+def floored(value: float, digits: int) -> float:
+    return math.floor(value * 10**digits) / 10**digits
 
 
 def check_ron_cd(spec: Spec, network: classe.LoadNetwork, fits: dict):

@@ -122,6 +122,24 @@ def test_rating_before_ron_cd(shipped):
     with pytest.raises(choice.Refusal, match="exceeds the rating") as caught:
         choice.powered(edited(shipped, vdd_v=1.0), RESISTIVE, 2.0, 12.0)
     assert caught.value.limit == "rating"
+    assert "lower supply.vdd_v to about" in str(caught.value) and "supply.tolerance_pct" in str(caught.value)
+    assert "feed ratio" not in str(caught.value)
+
+
+# Every feed ratio of the grid peaks past the rating at 1.0 V; the refusal gives the supply keys, not the feed ratio
+# that the sizing itself stepped through.
+def test_rating_refusal_of_the_grid_names_the_supply_keys(shipped):
+    found = []
+    for feed_ratio in (choice.FEED_RATIOS[0], choice.FEED_RATIOS[-1]):
+        try:
+            choice.powered(edited(shipped, vdd_v=1.0), None, feed_ratio, 12.0)
+        except choice.Refusal as refusal:
+            found.append(choice.Candidate(feed_ratio, 12.0, limit=refusal.limit, reason=str(refusal)))
+    assert [item.limit for item in found] == ["rating", "rating"]
+    with pytest.raises(choice.Refusal, match="stops at rating: peak drain voltage") as caught:
+        choice.pick(found)
+    assert "lower supply.vdd_v to about" in str(caught.value)
+    assert "raise the feed ratio" not in str(caught.value)
 
 
 def test_ron_cd_before_the_coils(shipped):

@@ -137,7 +137,11 @@ def size_command(tmp_path, spec_path):
 ])
 def test_refused_specification_writes_nothing(tmp_path, capsys, edits, message, swept):
     assert size_command(tmp_path, variant(tmp_path, *edits)) == 2
-    assert message in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert message in error and len(error.splitlines()) == 1
+    assert "raise the feed ratio" not in error
+    if "exceeds the rating" in message:
+        assert "lower supply.vdd_v to about" in error and "supply.tolerance_pct" in error
     assert not (tmp_path / "design").exists()
     assert (tmp_path / "work").exists() == swept
 
@@ -201,6 +205,35 @@ def test_supply_just_inside_the_rating_passes_it(shipped):
     assert 2.84 < peak <= 3.0 - stagesize.RATING_MARGIN_V
     with pytest.raises(classe.SizingError, match="exceeds the rating 3.000 V less its 0.15 V margin"):
         stagesize.screen(edited(shipped, vdd_v=0.7395))
+
+
+# The advice holds the rating's margin: the tolerance it gives passes and 0.01 % more is refused; the supply it
+# gives is only about right, because the peak ratio moves with the supply.
+def test_rating_refusal_gives_a_tolerance_that_passes(shipped):
+    high = edited(shipped, vdd_v=0.7395)
+    with pytest.raises(classe.SizingError, match="exceeds the rating") as caught:
+        stagesize.screen(high)
+    message = str(caught.value)
+    assert message.endswith("; lower supply.vdd_v to about 0.739 V or supply.tolerance_pct to 4.98 % in the "
+                            "specification")
+    assert "feed ratio" not in message
+    assert stagesize.screen(edited(high, tolerance_pct=4.98)).r_e_ohm > 0
+    with pytest.raises(classe.SizingError, match="tolerance_pct to 4.98 %"):
+        stagesize.screen(edited(high, tolerance_pct=4.99))
+    assert stagesize.screen(edited(shipped, vdd_v=0.739)).r_e_ohm > 0
+
+
+# Where the nominal supply alone peaks past the rating, no tolerance helps and only vdd_v is lowered.
+@pytest.mark.parametrize("fields, design, advice", [
+    ({"vdd_v": 1.0}, None, "lower supply.vdd_v to about 0.737 V in the specification, at its 5 % supply.tolerance_pct"),
+    ({}, {"vds_max_v": 2.5}, "lower supply.vdd_v to about 0.611 V in the specification, at its 5 % "
+                             "supply.tolerance_pct"),
+])
+def test_rating_refusal_past_the_nominal_supply_lowers_it(shipped, fields, design, advice):
+    with pytest.raises(classe.SizingError) as caught:
+        stagesize.screen(edited(shipped, design=design, **fields))
+    assert str(caught.value).endswith(advice)
+    assert "feed ratio" not in str(caught.value)
 
 
 def test_one_volt_is_refused_for_the_rating_not_the_match(shipped):
