@@ -1,6 +1,7 @@
 import dataclasses
 import hashlib
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -129,14 +130,18 @@ def size_command(tmp_path, spec_path):
      "0.15 V margin", False),
     ([("vdd_v = 0.700", "vdd_v = 1.000")],
      "peak drain voltage 3.864 V at supply 1.050 V (3.680 times the supply) exceeds the rating 3.000 V", False),
-    ([("vdd_v = 0.700", "vdd_v = 0.738")], "supply 0.738 V of the specification differs from the tt corner's 0.7 V",
-     False),
+    ([("vdd_v = 0.700", "vdd_v = 0.738")], "supply 0.738 V of the specification differs from the tt corner's 0.7 V; "
+     "write a limits file at its supply with `lipwend limits", False),
     ([("f_high_hz = 3.8e9\nf0_hz = 3.5e9", "f_high_hz = 14e9\nf0_hz = 13.9e9")], "switch Ron x Cd", True),
     ([("coil_w_max_um = 16", "coil_w_max_um = 2.5")], "stops at coil_q", True),
 ])
 def test_refused_specification_writes_nothing(tmp_path, capsys, edits, message, swept):
     assert size_command(tmp_path, variant(tmp_path, *edits)) == 2
-    assert message in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert message in error and len(error.splitlines()) == 1
+    assert "raise the feed ratio" not in error
+    if "exceeds the rating" in message:
+        assert "lower supply.vdd_v to about" in error and "supply.tolerance_pct" in error
     assert not (tmp_path / "design").exists()
     assert (tmp_path / "work").exists() == swept
 
@@ -202,6 +207,35 @@ def test_supply_just_inside_the_rating_passes_it(shipped):
         stagesize.screen(edited(shipped, vdd_v=0.7395))
 
 
+# The advice holds the rating's margin: the tolerance it gives passes and 0.01 % more is refused; the supply it
+# gives is only about right, because the peak ratio moves with the supply.
+def test_rating_refusal_gives_a_tolerance_that_passes(shipped):
+    high = edited(shipped, vdd_v=0.7395)
+    with pytest.raises(classe.SizingError, match="exceeds the rating") as caught:
+        stagesize.screen(high)
+    message = str(caught.value)
+    assert message.endswith("; lower supply.vdd_v to about 0.739 V or supply.tolerance_pct to 4.98 % in the "
+                            "specification")
+    assert "feed ratio" not in message
+    assert stagesize.screen(edited(high, tolerance_pct=4.98)).r_e_ohm > 0
+    with pytest.raises(classe.SizingError, match="tolerance_pct to 4.98 %"):
+        stagesize.screen(edited(high, tolerance_pct=4.99))
+    assert stagesize.screen(edited(shipped, vdd_v=0.739)).r_e_ohm > 0
+
+
+# Where the nominal supply alone peaks past the rating, no tolerance helps and only vdd_v is lowered.
+@pytest.mark.parametrize("fields, design, advice", [
+    ({"vdd_v": 1.0}, None, "lower supply.vdd_v to about 0.737 V in the specification, at its 5 % supply.tolerance_pct"),
+    ({}, {"vds_max_v": 2.5}, "lower supply.vdd_v to about 0.611 V in the specification, at its 5 % "
+                             "supply.tolerance_pct"),
+])
+def test_rating_refusal_past_the_nominal_supply_lowers_it(shipped, fields, design, advice):
+    with pytest.raises(classe.SizingError) as caught:
+        stagesize.screen(edited(shipped, design=design, **fields))
+    assert str(caught.value).endswith(advice)
+    assert "feed ratio" not in str(caught.value)
+
+
 def test_one_volt_is_refused_for_the_rating_not_the_match(shipped):
     high = edited(shipped, vdd_v=1.0)
     stage, bare, error = stagesize.networks(high)
@@ -232,6 +266,31 @@ def test_sizing_elsewhere_leaves_the_project_alone(tmp_path, monkeypatch):
     assert sizing["network"]["f0_hz"] == 2.4e9
     assert (sizing["spec"]["f_low_hz"], sizing["spec"]["f_high_hz"]) == (2.2e9, 2.6e9)
     assert (tmp_path / "work" / "devices").is_dir() and (tmp_path / "work" / "wiring").is_dir()
+    assert {path.stat().st_mode & 0o7777 for path in (tmp_path / "design").iterdir()} == {0o644}
+
+
+# FILES WRITTEN
+
+@pytest.mark.parametrize("umask", [0o077, 0o022, 0o000])
+def test_written_files_are_0644_whatever_the_umask(tmp_path, umask):
+    (tmp_path / "a.toml").write_text("a = 0\n")
+    (tmp_path / "a.toml").chmod(0o600)
+    kept = os.umask(umask)
+    try:
+        stagesize.write_atomic({"a.toml": "a = 1\n", "b.spice": "* b\n"}, tmp_path)
+    finally:
+        os.umask(kept)
+    assert {path.name: path.stat().st_mode & 0o7777 for path in tmp_path.iterdir()} == {"a.toml": 0o644,
+                                                                                       "b.spice": 0o644}
+    assert (tmp_path / "a.toml").read_text() == "a = 1\n"
+
+
+def test_failed_write_leaves_nothing(tmp_path):
+    (tmp_path / "a.toml").write_text("a = 0\n")
+    with pytest.raises(UnicodeEncodeError):
+        stagesize.write_atomic({"a.toml": "a = 1\n", "b.spice": "* \ud800\n"}, tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == ["a.toml"]
+    assert (tmp_path / "a.toml").read_text() == "a = 0\n"
 
 
 # RUN CONDITIONS OF OUR OWN BENCHES
