@@ -21,18 +21,21 @@ Every bench that holds an ideal source or a fixed load in place of a neighbourin
 
 ## Sizing another specification
 
-Every `lipwend` command writes under the folders that it is given, so a second specification is sized and checked without touching design/pa35 or build/. `make specs` runs the case set of tests/cases/specs this way and writes doc/specs.rst (below). For one specification NAME, with a limits file whose corners sit at its supply (the runner writes build/specs/NAME/NAME.limits.toml from the locked corners):
+Every `lipwend` command writes under the folders that it is given, so a second specification is sized and checked without touching design/pa35 or build/. `make specs` runs the case set of tests/cases/specs this way and writes doc/specs.rst (below). For one specification NAME, in the project's environment (`. .venv/bin/activate`):
 
-    python3 -m lipwend size SPEC --limits LIMITS --out /tmp/NAME/design --build /tmp/NAME/work
-    python3 -m lipwend draw /tmp/NAME/design/sizing.toml --out /tmp/NAME/gds
-    python3 -m lipwend extract NAME_output --gds /tmp/NAME/gds/NAME_output.gds --schematic /tmp/NAME/design/NAME_output.spice --out /tmp/NAME/own --limits LIMITS --probe D --probe X --probe G --probe VDD --probe RFOUT
-    python3 -m lipwend output /tmp/NAME/design/sizing.toml --netlist /tmp/NAME/own/NAME_output.spice --limits LIMITS --root /tmp/NAME/output
+    lipwend limits SPEC --out /tmp/NAME/NAME.limits.toml
+    lipwend size SPEC --limits /tmp/NAME/NAME.limits.toml --out /tmp/NAME/design --build /tmp/NAME/work
+    lipwend draw /tmp/NAME/design/sizing.toml --out /tmp/NAME/gds
+    lipwend extract NAME_output --gds /tmp/NAME/gds/NAME_output.gds --schematic /tmp/NAME/design/NAME_output.spice --out /tmp/NAME/own --limits /tmp/NAME/NAME.limits.toml --probe D --probe X --probe G --probe VDD --probe RFOUT
+    lipwend output /tmp/NAME/design/sizing.toml --netlist /tmp/NAME/own/NAME_output.spice --limits /tmp/NAME/NAME.limits.toml --root /tmp/NAME/output
 
-The cells are named after the specification (NAME_switch, NAME_output). `size` writes sizing.toml, the two schematics and bench_params.spice (the gate levels and the supply route that the benches read) into --out, and nothing there when it refuses. The device sweeps and the Magic runs go to --build (default OUT/build). The corners and their supplies come from --limits (default signoff/pa35.limits.toml), so the specification's supply must be the tt corner's.
+`lipwend limits` writes the locked corners (--locked, default signoff/pa35.limits.toml) moved to the specification's supply: tt at supply.vdd_v, ss_* at the lowest and ff_* at the highest supply of supply.tolerance_pct. Every other corner value is kept and no [[spec]] row is copied. The case runner writes each case's limits file with the same function (lipwend.limits). A missing or garbled specification is refused in one line and nothing is written.
+
+The cells are named after the specification (NAME_switch, NAME_output). `size` writes sizing.toml, the two schematics and bench_params.spice (the gate levels and the supply route that the benches read) into --out, each with mode 0644, and nothing there when it refuses. The device sweeps and the Magic runs go to --build (default OUT/build). The corners and their supplies come from --limits (default signoff/pa35.limits.toml), so the specification's supply must be the tt corner's, and `size` refuses another supply with the `lipwend limits` command that writes a matching file.
 
 Without an optimiser point, `size` chooses the feed ratio and the coil Q floor itself (lipwend.choice, doc/derivations.rst, "Feed ratio and coil Q floor"). It sizes and draws the stage at ten feed ratios from 1.5 to 24 and at every floor from the specification's coil_q_min down to 8, and keeps the least bounding box. Each candidate is sized for pout_dbm plus loss_margin_db plus its own predicted loss at the worst corner (lowest supply, Ron at the most resistive corner, coils at the floor), so a lower floor costs power and switch width. The output match steps down where R_E lies below the load and steps up where it lies above (a shunt MIM after the series coil and a third coil to RFOUT), and the feed decap is raised where needed so that it resonates with the supply route at f0 / 2 or below. The choice takes about a minute on 2 workers and is recorded in the [choice] table of sizing.toml.
 
-A specification that cannot be built is refused for the furthest physical limit that any candidate reached, in this order: the peak drain voltage at the highest supply of the tolerance against the sg13_hv_nmos rating less 0.15 V, the switch's Ron times drain capacitance at f0, the class-E network itself, the power that the coils and the switch lose, the coils' Q floor at the most resistive corner, the shunt (switch, wiring and coils within 15 % of it), the retune of C0 and the match, and the floorplan. The message names the limit, the candidate and the value. A 1.0 V supply, for example, is refused because the stage would peak at 3.86 V at 1.05 V.
+A specification that cannot be built is refused for the furthest physical limit that any candidate reached, in this order: the peak drain voltage at the highest supply of the tolerance against the sg13_hv_nmos rating less 0.15 V, the switch's Ron times drain capacitance at f0, the class-E network itself, the power that the coils and the switch lose, the coils' Q floor at the most resistive corner, the shunt (switch, wiring and coils within 15 % of it), the retune of C0 and the match, and the floorplan. The message names the limit, the candidate and the value. A refusal for the rating also names the supply.vdd_v, or the supply.tolerance_pct, that would bring the peak under it. A 1.0 V supply, for example, is refused because the stage would peak at 3.86 V at 1.05 V.
 
 The specification reader refuses an unknown key, a band that does not hold f0, and a frequency, supply, power or name outside what the models cover (band within 1 to 14 GHz, the range of our spiral model's fit; the highest supply at or under the 1.6 V VDS_MAX of sg13_lv_nmos; power above 0 and at most 20 dBm), with one line that names the file and the key.
 
@@ -83,7 +86,7 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | output match (lipwend.classe) | steps down (shunt MIM at RFOUT, the match's L in the series coil) where R_E lies below the load, steps up (shunt MIM at M, a third coil to RFOUT) where above; both forms against their closed form in an ngspice .ac (tests/test_match.py) |
 | specification set (tests/cases/specs, lipwend.specs) | `make specs`, outside CI: each case sized, drawn, through signoff drc and lvs on a configuration written for it, and on the output bench at tt, ss_hot and ff_cold; doc/specs.rst (generated) |
 | layout generators (lipwend.layout) | multi-finger sg13_hv_nmos, cap_cmim plates and the cell pa35_switch, drawn from layers in klayout.db |
-| switch bench (benches/switch.sp) | runs at the five corners on the extracted cell (RC); `make compare` (lipwend.switchcompare) holds it against the sizing |
+| switch bench (benches/switch.sp) | runs at the five corners on the extracted cell (RC); `make compare` (lipwend.switchcompare) holds it against the sizing and prints each row's difference beside the window it was held to |
 | class-E stage bench (benches/classe_stage.sp, lipwend.stagebench) | the sized network with ideal passives around pa35_switch at the five corners; `make stage` prints schematic and extracted tables with the ideal gate source's power, and fails where the drain efficiency passes 100 % (outside `make pa35`) |
 | spiral model (lipwend.spiral, models/spiral.lib, lipwend.filaments) | modified Wheeler with the current-sheet check, series R from the corner's sheet resistances with temperature, skin effect, current crowding fitted to a multi-filament solution, and crossover vias, an R ladder in the lib fitted at DC, f0 and 4f0, oxide and crossover capacitance, Neumann coupling, least coil above a Q floor |
 | coil generator (lipwend.layout.coil) | octagonal TopMetal2 coil, a TopMetal2 piece per turn, TopMetal1 crossovers, IND markers; the kit's deck reads its w, s, d and nr_r exactly |
