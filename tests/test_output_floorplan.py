@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -93,9 +94,35 @@ def test_ind_regions_one_um_closer_than_tm2_b(step_up):
     assert error.value.field == "match_pitch_um"
 
 
+def searched_and_printed(start):
+    tried = []
+
+    def stuck(pitch):
+        tried.append(pitch)
+        return [0.5]
+
+    with pytest.raises(output.FloorplanError) as error:
+        output.least_pitch(start, stuck, "a stuck pair")
+    found = re.fullmatch(r"no pitch from (\S+) to (\S+) um in steps of (\S+) um brings a stuck pair to \|k\| <= 0\.02",
+                         str(error.value))
+    assert found, str(error.value)
+    return tried, [float(value) for value in found.groups()]
+
+
 def test_no_coupling_within_the_search_fails():
-    with pytest.raises(output.FloorplanError, match="no pitch within"):
-        output.least_pitch(10, lambda pitch: [0.5], "a stuck pair")
+    tried, printed = searched_and_printed(10)
+    assert len(tried) == output.PITCH_STEPS
+    assert printed == [min(tried), max(tried), output.PITCH_STEP] == [10.0, 2009.0, 1.0]
+
+
+# a step other than 1 um and a short search, so that a range formed from the wrong terms shows
+@pytest.mark.parametrize("start", [10, 12.5])
+def test_refusal_prints_the_range_searched(monkeypatch, start):
+    monkeypatch.setattr(output, "PITCH_STEP", 0.25)
+    monkeypatch.setattr(output, "PITCH_STEPS", 7)
+    tried, printed = searched_and_printed(start)
+    assert tried == [start + 0.25 * step for step in range(7)]
+    assert printed == [start, start + 1.5, 0.25]
 
 
 def test_part_never_given_room_is_named(monkeypatch):

@@ -60,7 +60,9 @@ def least_pitch(start, coupled, what):
         if all(abs(k) <= COUPLING_MAX for k in values):
             return pitch, values
         pitch += PITCH_STEP
-    raise FloorplanError(f"no pitch within {PITCH_STEPS * PITCH_STEP:g} um brings {what} to |k| <= {COUPLING_MAX}")
+    last = float(start) + (PITCH_STEPS - 1) * PITCH_STEP
+    raise FloorplanError(f"no pitch from {float(start):g} to {last:g} um in steps of {PITCH_STEP:g} um brings {what} "
+                         f"to |k| <= {COUPLING_MAX}")
 
 
 def coil_pitch(feed, series, margin_um=2.0):
