@@ -391,6 +391,23 @@ def test_command_default_column_names(tmp_path, capsys):
     assert "'switch_gate' is missing" in capsys.readouterr().err
 
 
+# Without --load the power is read into 50 ohm, P = V^2 / (2 R): a sine 0.1 dB over the floor of -120 dBm there
+# settles and one 0.1 dB under it has no fundamental, so a default more than 2.3 % away from 50 ohm flips one.
+@pytest.mark.parametrize("level_dbm, code", [(-119.9, 0), (-120.1, 1)])
+def test_command_default_load_is_50_ohm(tmp_path, capsys, level_dbm, code):
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+    t, switch_gate, driver_gate, _ = traces()
+    path = write_wrdata(tmp_path / "run.data", t, {"sg": switch_gate, "dg": driver_gate,
+                                                   "out": amplitude * np.sin(OMEGA * t)})
+    assert settle.main(command(path, "--columns", "sg,dg,out")) == code
+    streams = capsys.readouterr()
+    if code == 0:
+        assert printed(streams.out)["settled"] == 1
+    else:
+        assert "no fundamental" in streams.err
+    assert settle.main(command(path, "--columns", "sg,dg,out", "--load", "50")) == code
+
+
 @pytest.mark.parametrize("extra, reason", [
     (["--columns", "sg,dg"], "three different vectors"),
     (["--columns", "sg,sg,out"], "three different vectors"),
