@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -38,6 +39,27 @@ def fits_from_sizing():
 def test_network_has_the_point_r_e(r_e):
     network = stageopt.network_for(PA35, POWER_SHAPE | {"r_e_ohm": r_e})
     assert network.r_e_ohm == pytest.approx(r_e, rel=1e-6)
+
+
+# The shape that sets the point's power forms omega L_route / R_E from route_nh in nH, where 1 nH would read
+# alike with L_route and 1 / L_route, so the route is moved off 1 nH here.
+@pytest.mark.parametrize("route_nh", [2.0, 3.0])
+@pytest.mark.parametrize("r_e", [20.0, 42.2659])
+def test_network_has_the_point_r_e_on_a_longer_route(r_e, route_nh):
+    routed = replace(PA35, design=replace(PA35.design, route_nh=route_nh))
+    network = stageopt.network_for(routed, POWER_SHAPE | {"r_e_ohm": r_e})
+    assert network.route_h == pytest.approx(route_nh * 1e-9, rel=1e-12)
+    assert network.r_e_ohm == pytest.approx(r_e, rel=1e-6)
+
+
+# On a 0.5 nH route the engine's R_E has a second fixed point just under 42.2659 ohm, and the settling, which
+# starts from the bare stage's 31 ohm, stops there at 42.017 ohm.
+@pytest.mark.xfail(strict=True, reason="network_at settles on the lower of two fixed points of R_E, 0.6 % under "
+                                       "the point's, on a 0.5 nH route")
+def test_network_has_the_point_r_e_on_a_shorter_route():
+    routed = replace(PA35, design=replace(PA35.design, route_nh=0.5))
+    network = stageopt.network_for(routed, POWER_SHAPE | {"r_e_ohm": 42.2659})
+    assert network.r_e_ohm == pytest.approx(42.2659, rel=1e-6)
 
 
 @pytest.mark.parametrize("r_e, message", [(50.0, "equals the load 50 ohm"),
