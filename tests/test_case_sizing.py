@@ -2,7 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lipwend import spec, specs
+from lipwend import limits as limits_file, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = "wlan58_p2"
@@ -25,7 +25,7 @@ def first_difference(written: str, committed: str) -> str:
 # included, so each file is compared as text once the folder that the schematics name is put back.
 
 def test_case_sized_without_a_point_matches_its_committed_sizing(tmp_path):
-    limits = specs.write_limits(tmp_path, spec.load(ROOT / SPEC))
+    limits = limits_file.write_limits(tmp_path / f"{CASE}.limits.toml", spec.load(ROOT / SPEC))
     out = tmp_path / "design"
     done = subprocess.run([sys.executable, "-m", "lipwend", "size", SPEC, "--limits", str(limits), "--out", str(out),
                            "--build", str(tmp_path / "work"), "--workers", "2"],
