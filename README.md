@@ -112,10 +112,11 @@ These tests stay in as expected failures and do not fail CI:
 | tests/test_stagebench.py, test_extracted_switch_power_current_and_peak | the engine's Pout is 1.18 dB under the stage bench on the extracted 900 um switch of the optimiser's design, whose knee is under the 0.15 V assumed |
 | tests/test_predistort_model.py, test_b3_predicted_within_5_percent | the first-order model of the interstage's b3 is 7.3 % off the ngspice fit on a stand-in gate |
 | tests/test_stagebench.py, test_extracted_switch_drain_efficiency_holds_at_every_corner | on the extracted switch the ideal gate pulse takes the stage bench's drain efficiency to 100.2 % at ss_hot, because part of its 16 mW reaches the load through Cgd; on the schematic switch it gives 105 to 114 % at every corner (test_schematic_switch_run_fails_on_its_drain_efficiency holds that run's failure), so `make stage` fails |
+| tests/test_stageopt.py, test_network_has_the_point_r_e_on_a_shorter_route | on a 0.5 nH supply route the network at an optimiser's point settles on the lower of two fixed points of R_E, 42.017 against the 42.266 ohm asked (0.6 % under); every specification here has a 1 nH route, where it holds |
 | tests/test_layout.py, test_switch_tap_leaves_no_metal2_notch | at 80 fingers with two 11.15 um MIM plates the switch's VSS tap sits 0.145 um above the source bus on Metal2, so band35_p2 of the case set fails drc (M2.b); closing the gap joined D, G and VSS in our extraction |
 
 The case set of `make specs` lists its own misses at the end of doc/specs.rst (cases whose Pout at ss_hot on the output bench lies less than 1 dB above the power asked, and any step that failed). They do not fail CI, which does not run `make specs`.
 
-The three mutants that a fixed-seed mutation draw over lipwend/ at dd58fee left alive (a coil width, spacing or diameter of exactly 0, the dBm scale of the R_E refusal, a doubled drain-voltage step in the Ron sweep) now each have a test that fails on them. That draw was not repeated over the rest of lipwend/, so other live mutants are not known.
+The three mutants that a fixed-seed mutation draw over lipwend/ at dd58fee left alive (a coil width, spacing or diameter of exactly 0, the dBm scale of the R_E refusal, a doubled drain-voltage step in the Ron sweep) now each have a test that fails on them. So do the three that a draw at 9e037c9 left alive. The route ratio omega L_route / R_E inverted in lipwend.stagesize.network_at gave the same number on every committed 1 nH route, and tests/test_stageopt.py now holds R_E at 2 and 3 nH. Where the same ratio is formed in lipwend.classe.load_network, which the sizing without a point takes, an inversion already failed the tests. A doubled default load of `python3 -m lipwend.settle` fails tests/test_settle.py, and the floorplan's refusal names the first and last pitch searched and the step, held to the pitches tried in tests/test_output_floorplan.py. tests/test_case_sizing.py sizes the case wlan58_p2 of tests/cases/specs without a point (about 2.5 minutes on 2 workers) and compares every file with its committed sizing in tests/cases/specs/committed, so that path runs on every landing. Neither draw was repeated over the rest of lipwend/, so other live mutants are not known.
 
 The predistortion condition a1 b3 + a3 b1 |b1|^2 = 0 is not met at tt. With the 1.25 V gate bias it needs the switch gate to see -10.7 - j66.5 ohm, a negative resistance, so the interstage is sized for the gate swing and the least residue, which is 1.40 times the third-order term of an ideal drive (design/pa35/interstage.toml). Lifting the drain swing 1.785 times into the 2.80 pF gate of the 900 um switch loads the driver with 9.0 mW against the 3 mW of the budget. `lipwend predistort` prints both misses and exits 0, because the sizing itself is complete.
