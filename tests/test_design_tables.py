@@ -209,3 +209,8 @@ def test_input_older_than_the_sizing_fails(tmp_path):
         tables.check_inputs([netlist], sizing)
     os.utime(netlist, (now + 60, now + 60))
     tables.check_inputs([netlist], sizing)
+
+
+def test_rounded_zero_has_no_sign():
+    assert tables.fixed(-0.0002, 3) == "0.000"
+    assert tables.fixed(-0.002, 3) == "-0.002"

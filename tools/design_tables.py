@@ -39,7 +39,8 @@ class TableError(RuntimeError):
 def fixed(value, digits: int) -> str:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise TableError(f"value {value!r} is not a number")
-    return f"{value:.{digits}f}"
+    text = f"{value:.{digits}f}"
+    return text[1:] if text.startswith("-") and float(text) == 0 else text
 
 
 def rst_table(columns, rows) -> str:
