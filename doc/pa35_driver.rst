@@ -56,10 +56,10 @@ The bias was tried at 0.6 V and 0.7 V as well. At 0.6 V no input coil of the wid
 Benches
 -------
 
-Both benches load D with driver_load: the interstage with ideal C5 and C6, L6 as its spiral, the switch gate biased at 1.25 V through 10 kohm, and pa35_output's schematic with its 50 ohm load. This load is at schematic level.
+Both benches load D with driver_load (design/pa35/driver_load.spice): the interstage with ideal C5 and C6, L6 as its spiral, the switch gate, and pa35_output's schematic with its 50 ohm load. An ideal source holds the switch gate at 1.25 V through 10 kohm. pa35_bias does not clamp it here. This load is at schematic level.
 
 - driver_sp (benches/driver_sp.sp): S11 at RFIN over 101 points from 3.3 to 3.8 GHz at the quiescent point, VB and VDD ideal.
-- driver_tx (benches/driver_tx.sp): a 50 ohm source with -3 dBm available, VDD through the sizing's 1 nH route, 60 periods, figures over the last 10. The post step (lipwend.driverbench) takes the drain's harmonics over whole periods and refuses a run whose last two windows differ by more than 0.01 dB.
+- driver_tx (benches/driver_tx.sp): a 50 ohm source with -3 dBm available, VDD through the sizing's 1 nH route, 60 periods, figures over the last 10. The post step (lipwend.driverbench) takes the drain's harmonics over whole periods and refuses a run whose last two windows differ by more than 0.01 dB. The bench also prints switch_bias_mw and driver_bias_mw, the mean power of the two held sources that stand in for pa35_bias: the one that holds the switch gate and the one on VB.
 
 Results
 -------
@@ -81,7 +81,7 @@ Drain eff. (%)     22.6    15.4    27.5     22.3     21.9
 
 Drain efficiency is the power at f0 into the interstage over the driver's DC power. The power row stands in signoff/pending. The driver delivers 4 to 10 % of the drive that the interstage was sized for, so the switch gate will swing far less than the 2.5 V peak to peak that the output stage's figures assume.
 
-With the output stage's signoff figures (ideal 0 to 2.5 V gate drive, 5.39 mW out from 9.82 mW at tt and 3.65 mW from 7.51 mW at ss_hot) the driver's DC power would put PAE at 39.2 % at tt and 32.8 % at ss_hot. These are upper bounds, because the driver cannot supply that gate drive.
+No PAE follows from these figures. The output stage's Pout and DC power (doc/pa35_output.rst) come from an ideal 0 to 2.5 V gate pulse that puts 23 to 26 mW into the switch gate, and no driver here delivers that drive. A PAE from the output stage's figures and this driver's DC power would leave the gate drive out. PAE waits for the tx bench, which drives the switch gate from the driver and counts the drive.
 
 Second methods (tools/driver_second_method.py --root /tmp/drv/second, on the same extracted netlist):
 
