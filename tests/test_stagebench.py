@@ -84,8 +84,8 @@ def test_extracted_switch_knee_within_the_assumed(extracted):
     assert 0 <= result.knee_v <= network["knee_v"]
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the drawn switch turns on with 0.59 V on the drain at tt "
-                   "(the ideal switch 0.002 V); doc/classe_stage.rst")
+@pytest.mark.xfail(strict=True, reason="listed miss: the drawn switch turns on with 0.647 V on the drain at tt "
+                   "(the ideal switch 0.000 V, tools/design_tables.py at 8f66377); doc/classe_stage.rst")
 def test_extracted_switch_turns_on_near_zero_voltage(extracted):
     result, _ = extracted
     assert result.v_on_v < 0.1 * result.vds_peak_v

@@ -97,7 +97,7 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | bias (lipwend.bias, lipwend.layout.mirror, lipwend.layout.bias, pa35_bias) | common-centroid sg13_lv_nmos mirror with a dummy at each row end and a guard ring, the switch gate's clamp as its second output under an sg13_hv_nmos cascode, rppd feeds to VB and to the clamp's gate, MIM on the clamp's gate; drawn and signed off on Magic's extraction; bias bench (benches/bias.sp, lipwend.biasbench) at five corners and 40 mismatch samples with IBIAS from a PMOS mirror; clamp study (lipwend.clampstudy, tools/clamp_study.py); settle detector of the tx bench (lipwend.settle) |
 | output stage (lipwend.layout.output, pa35_output) | switch, feed coil and decap, C0, series coil and L-match MIM (and the step-up match's coil), placed by a floorplan whose coil pitches follow the parts and the coupling rule, sized by lipwend.size and drawn; benches/output.sp and the coil bench (lipwend.coilbench) at the five corners; `make output` (lipwend.outputbench) runs it with the coils' K line, which signoff refuses |
 
-`make test` extracts the cells of the committed sizing first, because the stage and extraction tests run on them. doc/derivations.rst derives the equations, doc/pa35_switch.rst, doc/classe_stage.rst, doc/spiral_model.rst, doc/pa35_output.rst, doc/pa35_driver.rst, doc/pa35_bias.rst and doc/optimizer_benchmark.rst give the figures.
+`make test` extracts the cells of the committed sizing first, because the stage and extraction tests run on them. The tables of doc/pa35_switch.rst, doc/pa35_output.rst and doc/classe_stage.rst live in doc/tables and are written by `python3 tools/design_tables.py --root build/design_tables --workers 2` in the project's environment after `make extract`. It runs signoff's spec group, the stage bench on the schematic, extracted and ideal switch, and the output bench with and without K lines on the committed design, and takes about 12 minutes on 2 workers; each table names the commit it ran at. doc/derivations.rst derives the equations, doc/pa35_switch.rst, doc/classe_stage.rst, doc/spiral_model.rst, doc/pa35_output.rst, doc/pa35_driver.rst, doc/pa35_bias.rst and doc/optimizer_benchmark.rst give the figures.
 
 ## Listed misses
 
@@ -105,7 +105,7 @@ These tests stay in as expected failures and do not fail CI:
 
 | Test | Miss |
 |---|---|
-| tests/test_stagebench.py, test_extracted_switch_turns_on_near_zero_voltage | the drawn switch turns on with 0.59 V on its drain at tt (doc/classe_stage.rst) |
+| tests/test_stagebench.py, test_extracted_switch_turns_on_near_zero_voltage | the drawn switch turns on with 0.647 V on its drain at tt (doc/classe_stage.rst) |
 | tests/test_coilcheck.py, strapped coil | a coil with TopMetal1 under its turns reads 19.6 % under its own model, so a clean strapped coil fails the coil check |
 | tests/test_coilcheck.py, one-turn coil | a one-turn coil reads 5.5 % under the model, which takes the centre line round every corner |
 | tests/test_ownextract.py, strapped coil | a strapped coil is refused by the extraction for the same reason |
