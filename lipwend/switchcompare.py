@@ -33,19 +33,24 @@ def where(text: str, path, number):
     return words[0], conditions
 
 
-def read_values(path: Path, freq_hz: float):
-    """{(row, corner): value} of the layout netlist at freq_hz, from signoff's values.csv; every line must
-    parse, and each compared row must name its freq, because the prediction holds at f0 only."""
+def layout_lines(path: Path):
+    """(line number, fields) of each line of signoff's values.csv taken on the layout netlist."""
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise CompareError(f"cannot read {path}: {error}") from None
+        raise CompareError(f"cannot read {path}: {error.strerror}") from None
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
         raise CompareError(f"{path} is not a values table (row, where, value, netlist)")
+    return [(number, line) for number, line in enumerate(reader, start=2) if line["netlist"] == "layout"]
+
+
+def read_values(path: Path, freq_hz: float):
+    """{(row, corner): value} of the layout netlist at freq_hz, from signoff's values.csv; every line must
+    parse, and each compared row must name its freq, because the prediction holds at f0 only."""
     values = {}
-    for number, line in enumerate(reader, start=2):
-        if line["netlist"] != "layout" or line["row"] not in ROWS:
+    for number, line in layout_lines(path):
+        if line["row"] not in ROWS:
             continue
         corner, conditions = where(line["where"] or "", path, number)
         if "freq" not in conditions:

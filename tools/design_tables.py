@@ -2,7 +2,6 @@
 """Tables of the switch, output-stage and class-E stage notes, from runs on the committed design at its corners."""
 
 import argparse
-import csv
 import math
 import os
 import subprocess
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lipwend import corners as corner_table, ngspice, outputbench, post, stagebench, stagesize  # noqa: E402
+from lipwend import switchcompare  # noqa: E402
 from lipwend.classe import SizingError  # noqa: E402
 
 SIZING = Path("design/pa35/sizing.toml")
@@ -100,28 +100,23 @@ def whole(table: dict, section: str, key: str) -> int:
 def read_values(path: Path) -> dict:
     """{(row, corner): value} of the layout netlist from signoff's values.csv; every line must parse."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}") from None
-    reader = csv.DictReader(text.splitlines())
-    if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-        raise TableError(f"{path} is not a values table (row, where, value, netlist)")
+        lines = switchcompare.layout_lines(path)
+    except switchcompare.CompareError as error:
+        raise TableError(str(error)) from None
     values = {}
-    for number_, line in enumerate(reader, start=2):
-        if line["netlist"] != "layout":
-            continue
+    for line_number, line in lines:
         words = (line["where"] or "").split()
         if not line["row"] or not words:
-            raise TableError(f"{path}:{number_}: no row or no corner")
+            raise TableError(f"{path}:{line_number}: no row or no corner")
         if "sample" in words:
             continue
         try:
             value = float(line["value"])
         except (TypeError, ValueError):
-            raise TableError(f"{path}:{number_}: value {line['value']!r} is not a number") from None
+            raise TableError(f"{path}:{line_number}: value {line['value']!r} is not a number") from None
         key = (line["row"], words[0])
         if key in values:
-            raise TableError(f"{path}:{number_}: {key[0]} at {key[1]} appears twice")
+            raise TableError(f"{path}:{line_number}: {key[0]} at {key[1]} appears twice")
         values[key] = value
     return values
 
