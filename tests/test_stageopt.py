@@ -54,7 +54,7 @@ def test_network_has_the_point_r_e_on_a_longer_route(r_e, route_nh):
 
 # On a 0.5 nH route the engine's R_E has a second fixed point just under 42.2659 ohm, and the settling, which
 # starts from the bare stage's 31 ohm, stops there at 42.017 ohm.
-@pytest.mark.xfail(strict=True, reason="network_at settles on the lower of two fixed points of R_E, 0.6 % under "
+@pytest.mark.xfail(strict=True, reason="listed miss: network_at settles on the lower of two fixed points of R_E, 0.6 % under "
                                        "the point's, on a 0.5 nH route")
 def test_network_has_the_point_r_e_on_a_shorter_route():
     routed = replace(PA35, design=replace(PA35.design, route_nh=0.5))
