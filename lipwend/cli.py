@@ -83,7 +83,7 @@ def command_compare(args):
 
 
 def command_stage(args):
-    from . import corners, stagebench, stagesize
+    from . import corners, post, stagebench, stagesize
     sizing = stagesize.read_sizing(args.sizing)
     netlist = None if args.switch == "ideal" else Path(args.switch)
     corner_list = corners.load_corners(args.limits)
@@ -93,7 +93,7 @@ def command_stage(args):
     print(f"class-E stage at {sizing['network']['f0_hz'] / 1e9:g} GHz, switch {switch}, "
           f"{args.periods} periods; ideal passives, ideal gate drive, no spiral model")
     print(stagebench.table(results))
-    stagebench.check(results)
+    post.check(results)
 
 
 def command_extract(args):
@@ -120,7 +120,7 @@ def command_extract(args):
 
 
 def command_output(args):
-    from . import corners, outputbench, ownextract, stagesize
+    from . import corners, outputbench, ownextract, post, stagesize
     sizing = stagesize.read_sizing(args.sizing)
     corner_list = corners.load_corners(args.limits)
     netlist = Path(args.netlist)
@@ -134,7 +134,7 @@ def command_output(args):
         print(f"{coupling} lists no coil pair (none reached |k| >= {ownextract.K_MIN:g}), so the runs with K lines "
               "carry none and repeat those without")
     print(outputbench.table(results))
-    outputbench.check(results)
+    post.check(results)
 
 
 def command_predistort(args):

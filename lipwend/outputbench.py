@@ -130,13 +130,6 @@ def efficiency(found: dict, where="") -> tuple[dict, str]:
                            found["gate_mw"] * 1e-3, where)
 
 
-def check(results: list[Result]):
-    """Every run whose drain efficiency fails, one line each."""
-    failed = [result.failure for result in results if result.failure]
-    if failed:
-        raise post.StandInError("\n".join(failed))
-
-
 def table(results: list[Result]) -> str:
     lines = ["corner    K line  Pout dBm  drain eff %  gate mW  eff with gate %  peak Vds V  Idc mA",
              "--------  ------  --------  -----------  -------  ---------------  ----------  ------"]

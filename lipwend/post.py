@@ -72,3 +72,10 @@ def drain_efficiency(pout_w, supply_w, drive_w, where="") -> dict[str, float]:
     if failure:
         raise StandInError(failure)
     return figures
+
+
+def check(results):
+    """Every run among results whose drain efficiency fails, one line each."""
+    failed = [result.failure for result in results if result.failure]
+    if failed:
+        raise StandInError("\n".join(failed))

@@ -116,13 +116,6 @@ def run(sizing: dict, netlist: Path | None, corner_list, root: Path, workers=1, 
     return results
 
 
-def check(results: list[StageResult]):
-    """Every corner whose drain efficiency fails, one line each."""
-    failed = [result.failure for result in results if result.failure]
-    if failed:
-        raise post.StandInError("\n".join(failed))
-
-
 def table(results: list[StageResult]) -> str:
     lines = ["corner    Pout dBm  drain eff %  gate mW  eff with gate %  peak Vds V  Idc mA  Vds at turn-on V  knee V",
              "--------  --------  -----------  -------  ---------------  ----------  ------  ----------------  ------"]

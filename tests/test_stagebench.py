@@ -133,9 +133,9 @@ def test_check_names_every_failing_corner():
     rows = [stagebench.StageResult(name, 0.01, 5e-3, 7.0, 5e-3, 1e-3, 70.0, 2.0, 0.1, 0.5, 0.12, 58.0, failure)
             for name, failure in (("tt", ""), ("ss_hot", "ss_hot too high"), ("ff_cold", "ff_cold too high"))]
     with pytest.raises(post.StandInError) as raised:
-        stagebench.check(rows)
+        post.check(rows)
     assert str(raised.value).splitlines() == ["ss_hot too high", "ff_cold too high"]
-    stagebench.check(rows[:1])
+    post.check(rows[:1])
 
 
 # BAD INPUT
