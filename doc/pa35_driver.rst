@@ -1,7 +1,7 @@
 pa35_driver
 ===========
 
-pa35_driver is the class-F driver of PA35. The 50 ohm input reaches the gate of a common-source sg13_lv_nmos through a series coil, with a shunt MIM at the gate and the gate bias fed from VB through an rppd resistor. The drain is fed from VDD by a coil with its decap and carries two series traps to VSS, one at 2f0 and one at 4f0, which together place a pole at 3f0 on the drain. The drain drives the interstage (C5, L6, C6 of the predistortion study) and the switch gate behind it.
+pa35_driver is the class-F driver of PA35. The 50 ohm input reaches the gate of a common-source sg13_lv_nmos through a series coil, with a shunt MIM at the gate and the gate bias fed from VB through an rppd resistor. The drain is fed from VDD by a coil with its decap and carries two series traps to VSS, one at 2f0 and one at 4f0, with a pole between them that the trap rule places at 3f0 on the drain's own capacitance and feed. The drain drives the interstage (C5, L6, C6 of the predistortion study) and the switch gate behind it.
 
 ``lipwend driver`` (lipwend.driver, run by ``make size``) sizes the cell into design/pa35/driver.toml, design/pa35/pa35_driver.spice and design/pa35/driver_load.spice, and lipwend.layout.driver draws it into build/gds/pa35_driver.gds. The cell measures 760.5 um by 361.5 um (274,940 um2, signoff figure pa35_driver.area_um2 of the signoff run of commit 5df1e1c).
 
@@ -60,6 +60,7 @@ Both benches load D with driver_load (design/pa35/driver_load.spice): the inters
 
 - driver_sp (benches/driver_sp.sp): S11 at RFIN over 101 points from 3.3 to 3.8 GHz at the quiescent point, VB and VDD ideal.
 - driver_tx (benches/driver_tx.sp): a 50 ohm source with -3 dBm available, VDD through the sizing's 1 nH route, 60 periods, figures over the last 10. The post step (lipwend.driverbench) takes the drain's harmonics over whole periods and refuses a run whose last two windows differ by more than 0.01 dB. The bench also prints switch_bias_mw and driver_bias_mw, the mean power of the two held sources that stand in for pa35_bias: the one that holds the switch gate and the one on VB.
+- driver_pole (benches/driver_pole.sp): the impedance at D from 1 to 16 GHz at rest, with the drain loaded as the macro loads it. The extracted pa35_driver drives design/pa35/interstage.spice (C5 and C6 as cap_cmim plates, L6 as its spiral), the extracted pa35_output sits behind it with 50 ohm at RFOUT, and pa35_bias sets VB from 8.44 uA into IBIAS and clamps the switch gate. RFIN sees 50 ohm behind 100 nF and VDD comes through the 1 nH route. The post step finds the least abs Z near 2f0 and 4f0 and the greatest between them, each refined on a parabola, and abs Z at 3f0 against f0.
 
 Results
 -------
@@ -95,3 +96,4 @@ Open points
 - Area. The cell takes 274,940 um2 against a 400,000 um2 box for the whole macro, with the output stage at 186,240 um2. The four coils set it. The driver was not sized for area.
 - The RFIN DC block is not drawn.
 - The 2f0 row holds by 0.38 dB at ss_hot.
+- The loaded drain's pole. On driver_pole the pole lies at 2.47 f0 (ss_hot) to 2.64 f0 (ff_hot) and abs Z(3f0) / abs Z(f0) is 0.65 to 0.99 (signoff sim at commit 47331e3 with this bench), against rows of 2.85 to 3.15 f0 and at least 2. Both rows stand in signoff/pending.

@@ -1,4 +1,5 @@
-"""Post steps of the driver benches: the worst S11 of the band, and the drain's harmonics over whole periods."""
+"""Post steps of the driver benches: the worst S11 of the band, the drain's harmonics over whole periods, and
+the zeros and pole of the loaded drain."""
 
 import math
 import sys
@@ -15,6 +16,7 @@ LOAD_INCLUDE = "$ROOT/design/pa35/driver_load.spice"
 
 SP_DATA = "driver_sp.data"
 TX_DATA = "driver_tx.data"
+POLE_DATA = "driver_pole.data"
 RUN_LOG = "run.log"  # signoff's name for the deck's output
 
 BAND_HZ = (3.3e9, 3.8e9)
@@ -24,6 +26,9 @@ WHOLE_TOLERANCE = 1e-6  # on the window's length in periods
 MIN_STEPS = 20  # samples per period of the highest harmonic, at the widest step
 SETTLE_DB = 0.01  # drain fundamental, last window against the one before it
 HARMONICS = (2, 4)
+ZERO_WINDOWS = ((1.5, 2.5), (3.5, 4.5))  # where the 2f0 and 4f0 zeros are sought, in harmonics of f0
+POLE_HARMONIC = 3
+STEPS_PER_F0 = 100  # at least, on the impedance sweep
 
 
 class DriverBenchError(RuntimeError):
@@ -222,6 +227,70 @@ def tx_figures(folder, log: str) -> dict[str, float]:
     return drain_figures(data["time"], data["drain_v"], data["load_a"], f0_hz, t_from, t_to)
 
 
+# ZEROS AND POLE OF THE LOADED DRAIN
+
+def _extremum(freq_hz, magnitude, low_hz, high_hz, pick, what) -> tuple[float, int]:
+    """Frequency of the least or greatest abs Z strictly inside [low_hz, high_hz], refined on a parabola
+    through its neighbours; an extremum on the window's edge is no zero or pole and fails."""
+    inside = np.flatnonzero((freq_hz >= low_hz) & (freq_hz <= high_hz))
+    if len(inside) < 3:
+        raise DriverBenchError(f"under three points from {low_hz:.6g} to {high_hz:.6g} Hz for the {what}")
+    index = int(inside[pick(magnitude[inside])])
+    if index in (inside[0], inside[-1]):
+        raise DriverBenchError(f"abs Z has no {what} inside {low_hz / 1e9:.4g} to {high_hz / 1e9:.4g} GHz; "
+                               f"its {'least' if pick is np.argmin else 'greatest'} value lies on the edge")
+    left, centre, right = magnitude[index - 1:index + 2]
+    curve = left - 2 * centre + right
+    shift = 0.0 if curve == 0 else 0.5 * (left - right) / curve
+    step = freq_hz[index + 1] - freq_hz[index]
+    return float(freq_hz[index] + shift * step), index
+
+
+def pole_figures_of(freq_hz, impedance, f0_hz) -> dict[str, float]:
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freq_hz.shape != impedance.shape or freq_hz.ndim != 1:
+        raise DriverBenchError("frequencies and impedances differ in length")
+    if not (math.isfinite(f0_hz) and f0_hz > 0):
+        raise DriverBenchError(f"f0 {f0_hz!r} Hz is not a positive frequency")
+    if not (np.all(np.isfinite(freq_hz)) and np.all(np.isfinite(impedance))):
+        raise DriverBenchError("a frequency or an impedance is not finite")
+    steps = np.diff(freq_hz)
+    if len(steps) == 0 or np.any(steps <= 0):
+        raise DriverBenchError("the frequencies do not rise")
+    if np.max(steps) > f0_hz / STEPS_PER_F0:
+        raise DriverBenchError(f"a step of {np.max(steps):.4g} Hz is over f0/{STEPS_PER_F0}")
+    if not np.allclose(steps, steps[0], rtol=1e-6):
+        raise DriverBenchError("the sweep is not linear")
+    top = max(POLE_HARMONIC, ZERO_WINDOWS[-1][1]) * f0_hz
+    if freq_hz[0] > f0_hz or freq_hz[-1] < top:
+        raise DriverBenchError(f"the sweep {freq_hz[0]:.6g} to {freq_hz[-1]:.6g} Hz does not cover "
+                               f"{f0_hz:.6g} to {top:.6g} Hz")
+
+    magnitude = np.abs(impedance)
+    zeros = [_extremum(freq_hz, magnitude, low * f0_hz, high * f0_hz, np.argmin, f"zero near {low + 0.5:g}f0")
+             for low, high in ZERO_WINDOWS]
+    (zero_a, index_a), (zero_b, index_b) = zeros
+    pole_hz, _ = _extremum(freq_hz, magnitude, freq_hz[index_a], freq_hz[index_b], np.argmax,
+                           "pole between the zeros")
+
+    def at(frequency):
+        return abs(complex(np.interp(frequency, freq_hz, impedance.real), np.interp(frequency, freq_hz, impedance.imag)))
+
+    z1, z3 = at(f0_hz), at(POLE_HARMONIC * f0_hz)
+    if z1 == 0:
+        raise DriverBenchError("abs Z at f0 is exactly zero, which no drain gives")
+    return {"zero_a_harmonic": zero_a / f0_hz, "pole_harmonic": pole_hz / f0_hz, "zero_b_harmonic": zero_b / f0_hz,
+            "pole_ghz": pole_hz / 1e9, "z1_ohm": z1, "z3_ohm": z3, "z3_ratio": z3 / z1}
+
+
+def pole_figures(folder, log: str) -> dict[str, float]:
+    values = figures(log)
+    f0_hz = _number(values, "freq_hz", "run log")
+    columns = table(Path(folder) / POLE_DATA, ("frequency", "z_re", "z_im"))
+    return pole_figures_of(columns["frequency"], columns["z_re"] + 1j * columns["z_im"], f0_hz)
+
+
 # DECKS FOR DIRECT RUNS
 # signoff writes the corner, its parameters and the cells ahead of the deck and reads $ROOT includes;
 # these runs do the same with the files given.
@@ -243,10 +312,11 @@ def run(bench, corner, folder, params: dict, includes, load) -> dict[str, float]
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("sp", "tx"):
-        print("usage: python3 -m lipwend.driverbench sp|tx", file=sys.stderr)
+    steps = {"sp": sp_figures, "tx": tx_figures, "pole": pole_figures}
+    if len(argv) != 1 or argv[0] not in steps:
+        print("usage: python3 -m lipwend.driverbench sp|tx|pole", file=sys.stderr)
         return 2
-    step = sp_figures if argv[0] == "sp" else tx_figures
+    step = steps[argv[0]]
     return post.run("driverbench", DriverBenchError, lambda folder: step(folder, read_log(Path(folder) / RUN_LOG)))
 
 

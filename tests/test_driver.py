@@ -218,3 +218,38 @@ def test_bias_resistor_widens_below_the_heads_value():
     assert driver.bias_resistor(150.0, 1.0).w_um == 2.0
     with pytest.raises(driver.DriverError, match="no rppd"):
         driver.bias_resistor(0.5, 1.0)
+
+
+# INTERSTAGE SCHEMATIC
+
+def interstage_table():
+    import tomllib
+    return tomllib.loads((ROOT / "design" / "pa35" / "interstage.toml").read_text())
+
+
+def test_interstage_netlist_holds_c5_and_c6_as_plates():
+    import re
+    from lipwend import cells
+    study = interstage_table()
+    text = driver.interstage_netlist(study, 20, "design/pa35/interstage.toml")
+    for name in ("C5", "C6"):
+        sides = [float(side) for side in re.findall(rf"^X{name}_\d+ \S+ \S+ cap_cmim w=([0-9.]+)u", text, re.M)]
+        total = sum(cells.cmim_ff(side) for side in sides)
+        assert total == pytest.approx(study["interstage"][f"{name.lower()}_f"] * 1e15, rel=0.01)
+    assert "XL6 X VSS VSS inductor2 w=15.5u s=2u d=296.54u nr_r=1" in text
+
+
+def test_interstage_netlist_is_the_committed_one():
+    text = driver.interstage_netlist(interstage_table(), 20, "design/pa35/interstage.toml")
+    assert text == (ROOT / "design" / "pa35" / "interstage.spice").read_text()
+
+
+@pytest.mark.parametrize("key, value", [("c6_f", -1e-12), ("c5_f", "x"), ("l6_d_um", None)])
+def test_interstage_netlist_refuses_a_bad_value(key, value):
+    study = interstage_table()
+    if value is None:
+        del study["interstage"][key]
+    else:
+        study["interstage"][key] = value
+    with pytest.raises(driver.DriverError):
+        driver.interstage_netlist(study, 20, "x")

@@ -15,7 +15,7 @@ Both first run `make deps`, which creates the project's own Python environment i
 
 The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the driver delivers a tenth of the drive that the interstage needs, and the planned faults' patches are not written. The eight stretch rows of the specification stand in signoff/pending as stretch:ROW with what is missing, and the macro's symbol, Verilog-A model and datasheet as views:symbol, views:verilog_a and views:datasheet, because signoff prints an unmeasured stretch row without failing it. The macro's LEF is named in signoff/pa35.toml, so its missing file stands open as pa35:lef:pa35. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
 
-Every bench that holds an ideal source or a fixed load in place of a neighbouring stage prints what that stand-in delivers or absorbs. The output, stage and optimiser benches print the power of their ideal gate source (gate mW) beside the drain efficiency and the efficiency with that power counted. A drain efficiency above 100 % fails the run with its cause named, in `lipwend stage`, `lipwend output` and the output bench's post step under signoff (lipwend.outputbench post). The driver benches' load, design/pa35/driver_load.spice, holds the switch gate at 1.25 V through 10 kohm, not on the clamp of pa35_bias, and driver_tx prints the power of that source (switch_bias_mw) and of the driver's own VB source (driver_bias_mw). The chain's tx bench replaces these stand-ins.
+Every bench that holds an ideal source or a fixed load in place of a neighbouring stage prints what that stand-in delivers or absorbs. The output, stage and optimiser benches print the power of their ideal gate source (gate mW) beside the drain efficiency and the efficiency with that power counted. A drain efficiency above 100 % fails the run with its cause named, in `lipwend stage`, `lipwend output` and the output bench's post step under signoff (lipwend.outputbench post). The driver benches' load, design/pa35/driver_load.spice, holds the switch gate at 1.25 V through 10 kohm, not on the clamp of pa35_bias, and driver_tx prints the power of that source (switch_bias_mw) and of the driver's own VB source (driver_bias_mw). The chain's tx bench replaces these stand-ins. The driver_pole bench loads the driver with the drawn cells and pa35_bias, and prints the power of its ideal reference current into IBIAS (iref_uw).
 
 `make stage` is not part of `make pa35`. On the committed design the ideal 0 to 2.5 V pulse takes the stage bench's drain efficiency to 105 to 114 % on the schematic switch and to 100.2 % at ss_hot on the extracted one, so the command prints its table and fails (listed misses below).
 
@@ -41,7 +41,7 @@ The specification reader refuses an unknown key, a band that does not hold f0, a
 
 `output` and `stage` run at f0 of the sizing and at each corner's supply. A sizing whose f0 lies outside its own band, or whose supply differs from the tt corner's, is refused with both values named. In a signoff run the benches take vdd, temp and freq from signoff's corner and row (every project row sets freq to f0), and no deck sets them itself.
 
-`lipwend driver SIZING --out DIR --root RUNS` sizes the class-F driver after `size`, from the interstage study (--interstage, default design/pa35/interstage.toml) and the specification's [driver] table. It reads pa35_output.spice and pa35_switch.spice from --out for the bench load, and writes driver.toml, pa35_driver.spice, driver_load.spice and the driver's bias into bench_params.spice there; `draw` then draws pa35_driver beside the other cells when driver.toml is found next to the sizing.
+`lipwend driver SIZING --out DIR --root RUNS` sizes the class-F driver after `size`, from the interstage study (--interstage, default design/pa35/interstage.toml) and the specification's [driver] table. It reads pa35_output.spice and pa35_switch.spice from --out for the bench load, and writes driver.toml, pa35_driver.spice, driver_load.spice, interstage.spice (C5 and C6 as cap_cmim plates, L6 as its spiral) and the driver's bias into bench_params.spice there; `draw` then draws pa35_driver beside the other cells when driver.toml is found next to the sizing.
 
 `lipwend bias DRIVER --out DIR --root RUNS` sizes pa35_bias after `driver`, from the specification's [bias] table. It sweeps the diode-connected reference at every corner of the limits file and takes the greatest density that holds IBIAS at or under pin_max_v less pin_margin_v at every corner. It writes bias.toml, pa35_bias.spice, the bench load bias_load.spice and bias_iset and bias_ratio into bench_params.spice in DIR; `draw` then draws pa35_bias when bias.toml is found next to the sizing. tools/clamp_study.py runs the clamp study of doc/pa35_bias.rst outside CI.
 
@@ -93,7 +93,7 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | own extraction (lipwend.ownextract, lipwend.coilcheck) | coil check (one net LA to LB, no other net, DC resistance within 10 % of the model), geometry check, Magic RC on the rest, the spiral model with explicit oxide capacitance, coupling table |
 | optimiser (lipwend.optimize, lipwend.stageopt) | differential evolution over switch width, Q_L, R_E, feed ratio and coil Q floor; every L, C and coil from the closed forms; objective the box of the drawn pa35_output; rows at the five corners with the sine gate drive (benches/optimize.sp); `lipwend optimize` and tools/benchmark_optimizer.py, outside CI |
 | predistortion (lipwend.predistort, lipwend.interstage, lipwend.chain, lipwend.twotone) | cubic fits of the stage (a), the switch gate's current (y) and the interstage (b) from ngspice sweeps on the extracted switch; the interstage C5, L6 (a drawn spiral) and C6 sized for the gate swing and the least third-order residue; two-tone check (benches/twotone.sp) against one series capacitor; `make predistort` writes design/pa35/interstage.toml. At tt the condition is not met (doc/derivations.rst, Predistortion) |
-| class-F driver (lipwend.driver, lipwend.layout.driver, pa35_driver) | width from the interstage's drive at the weakest corner, traps with the 3f0 pole on the drain, L-match with the drawn input coil and an rppd bias resistor (lipwend.layout.rppd), sg13_lv_nmos fingers (lipwend.layout.mos); drawn and signed off on our extraction; benches driver_sp and driver_tx (lipwend.driverbench) at five corners with the interstage and output stage behind it at schematic level. The drive into the interstage is pending (doc/pa35_driver.rst) |
+| class-F driver (lipwend.driver, lipwend.layout.driver, pa35_driver) | width from the interstage's drive at the weakest corner, traps with the 3f0 pole on the drain, L-match with the drawn input coil and an rppd bias resistor (lipwend.layout.rppd), sg13_lv_nmos fingers (lipwend.layout.mos); drawn and signed off on our extraction; benches driver_sp and driver_tx (lipwend.driverbench) at five corners with the interstage and output stage behind it at schematic level; bench driver_pole on the extracted driver, interstage.spice, the extracted pa35_output and pa35_bias, which finds the loaded drain's zeros and pole. The pole row and the drive into the interstage is pending (doc/pa35_driver.rst) |
 | bias (lipwend.bias, lipwend.layout.mirror, lipwend.layout.bias, pa35_bias) | common-centroid sg13_lv_nmos mirror with a dummy at each row end and a guard ring, the switch gate's clamp as its second output under an sg13_hv_nmos cascode, rppd feeds to VB and to the clamp's gate, MIM on the clamp's gate; drawn and signed off on Magic's extraction; bias bench (benches/bias.sp, lipwend.biasbench) at five corners and 40 mismatch samples with IBIAS from a PMOS mirror; clamp study (lipwend.clampstudy, tools/clamp_study.py); settle detector of the tx bench (lipwend.settle) |
 | output stage (lipwend.layout.output, pa35_output) | switch, feed coil and decap, C0, series coil and L-match MIM (and the step-up match's coil), placed by a floorplan whose coil pitches follow the parts and the coupling rule, sized by lipwend.size and drawn; benches/output.sp and the coil bench (lipwend.coilbench) at the five corners; `make output` (lipwend.outputbench) runs it with the coils' K line, which signoff refuses |
 
