@@ -279,7 +279,27 @@ The driver needs the drain itself open at :math:`p f_0`, with the feed and :math
    \omega_0 C_{extra} \left(p - \frac{1}{p}\right) + \frac{\beta_a}{\omega_0 L_1} + \frac{\beta_b}{\omega_0 L_2},
    \qquad \beta_k = -\frac{p}{p^2 - k^2} - \frac{1}{p (k^2 - 1)},
 
-which is linear in :math:`1/L_2`. Setting it to zero places the pole. For 2, 3 and 4, :math:`\beta_a = -32/45` and :math:`\beta_b = 128/315`, so with no extra capacitance :math:`L_2 = \tfrac{4}{7} L_1` instead of :math:`\tfrac{5}{7} L_1`. Extra capacitance raises L2, and above :math:`C_{extra} = -\beta_a / ((p - 1/p) \omega_0^2 L_1)` (551.4 fF for L1 = 1 nH at 3.5 GHz) no L2 places the pole, so the rule refuses it. ``classf.traps(..., drain_pole=True)`` applies this rule, and an ngspice AC sweep of the whole drain with 0.2 pF of extra capacitance finds the f0 tank, both zeros and the pole within 1 % (tests/test_classf.py). The driver of a later issue sizes its traps this way.
+which is linear in :math:`1/L_2`. Setting it to zero places the pole. For 2, 3 and 4, :math:`\beta_a = -32/45` and :math:`\beta_b = 128/315`, so with no extra capacitance :math:`L_2 = \tfrac{4}{7} L_1` instead of :math:`\tfrac{5}{7} L_1`. Extra capacitance raises L2, and above :math:`C_{extra} = -\beta_a / ((p - 1/p) \omega_0^2 L_1)` (551.4 fF for L1 = 1 nH at 3.5 GHz) no L2 places the pole, so the rule refuses it. An ngspice AC sweep of the whole drain with 0.2 pF of extra capacitance finds the f0 tank, both zeros and the pole within 1 % (tests/test_classf.py).
+
+Load and wiring on the drain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the macro, D also carries the interstage with the switch gate behind it, and the drawn cell adds its drain wiring. Neither is a plain capacitance, so each enters as the susceptance that it presents at D at :math:`f_0` and at :math:`p f_0`. With :math:`B(f_0)` and :math:`B(p f_0)` their sums, the feed resonates :math:`B(f_0)` with the rest,
+
+.. math::
+
+   \frac{1}{\omega_0 L_{feed}} = \omega_0 (C_{eq} + C_{extra}) + B(f_0),
+
+and the pole condition becomes
+
+.. math::
+
+   \omega_0 C_{extra} \left(p - \frac{1}{p}\right) + B(p f_0) - \frac{B(f_0)}{p}
+   + \frac{\beta_a}{\omega_0 L_1} + \frac{\beta_b}{\omega_0 L_2} = 0 .
+
+A capacitor C gives :math:`B(f_0) = \omega_0 C` and :math:`B(p f_0) = p \omega_0 C`, which is the C_extra term again. The rule refuses an L1 at or above :math:`-\beta_a / (\omega_0^2 C_{extra} (p - 1/p) + \omega_0 (B(p f_0) - B(f_0)/p))` and names that bound. ``classf.traps(..., drain_pole=True, b_f0_s=..., b_pole_s=...)`` applies it. For a load of 0.8 pF in series with 1 nH the drain's admittance comes out zero at :math:`f_0` and at :math:`3 f_0` to 1e-9 S (tests/test_classf.py).
+
+For PA35 the device's 63.0 fF, the 136.1 fF of coil oxide at D and the macro's load at rest (31.30 mS at :math:`3 f_0`, the load of the driver_pole bench, with the feed tuned on driver_load's -6.85 mS at :math:`f_0`, both from .ac runs at tt at commit 3cf45cb) put that bound at 0.715 nH, before the drawn cell's wiring lowers it further. pa35_driver is sized with L1 = 1 nH and the device's drain capacitance alone (lipwend.driver), so on driver_pole its loaded pole lies at 2.47 to 2.64 f0. Sizings with the loaded rule place the pole within 5 % of :math:`3 f_0` at every corner but deliver at least 20 % less power into the interstage at their worst corner, so they were not taken (signoff/pending, rows driver_pole_harmonic and driver_z3_ratio).
 
 The seed paper recomputed
 -------------------------

@@ -22,6 +22,7 @@ Findings of the design review
 11  Optimiser could not converge                               medium    closed forms set every L and C                      class-E network solved exactly for every L and C of the stage and checked against ngspice with an ideal switch (tests/test_classe.py, tests/test_stagebench.py); class-F trap rule checked in .ac (tests/test_classf.py); the optimiser finds a hand-known constrained minimum at a fixed seed, the same twice, and keeps its count exactly (tests/test_optimize.py); on the output stage it met every row at five corners on the schematic in 235 simulations, but a random search of 2,500 found a box 0.668 times its own, so at that budget it has not converged (doc/optimizer_benchmark.rst)
 12  VDB_MAX 1.6 V of the hv card against 2.5 V drain peak      low       vdb_peak_main_v printed, kit discrepancy            not built: tx bench
 13  Two-tone reference cannot be built inside a bench          low       second cell pa35_plain                              not built: twotone bench and pa35_plain
+14  Loaded driver drain's pole at 2.47 to 2.64 f0              low       loaded trap rule, not taken                         driver_pole rows pending; rule in lipwend.classf (tests/test_classf.py); its sizings lost 20 to 53 % of driver_pload_mw
 ==  =========================================================  ========  ==================================================  ===========================================================
 
 Cases of the second review (issue 7)

@@ -47,7 +47,7 @@ Sizing
 The sizing takes the drive that the interstage needs from design/pa35/interstage.toml: 9.01 mW into 26.76 + j3.50 ohm at f0, which asks a drain amplitude of 0.700 V, the class-F limit 4/pi (VDD - knee) at 0.7 V. A class-F half sine of current then peaks at 51.5 mA.
 
 - Width. Drain current per um at Vgs = bias + gate amplitude and Vds = knee is swept at the five corners. The width ladder runs from 20 fingers up in 12 % steps. At each width the gate admittance is simulated over the band at all five corners with driver_load on the drain, and the input match is solved for S11 at or below the specification's -10 dB less a 2 dB margin. A wider driver loads the match with more gate capacitance, so the band allows a smaller bias resistor and the gate amplitude falls. The narrowest width that reaches the peak current at its weakest corner is taken, or failing that the width that delivers the most. For PA35 none reaches it, and 54 fingers deliver 8.6 mA at ss_hot.
-- Traps. L1 is 1 nH (specs/pa35.toml, [driver]). The trap rule of lipwend.classf places the 3f0 pole on the whole drain, with the device's drain capacitance and the feed across the pair, which sets L2 and the feed. Each trap coil is the least coil that reaches the Q floor at its own harmonic, and its MIM is solved from the drawn coil's L less half its oxide capacitance.
+- Traps. L1 is 1 nH (specs/pa35.toml, [driver]). The trap rule of lipwend.classf places the 3f0 pole on the whole drain, with the device's drain capacitance and the feed across the pair, which sets L2 and the feed. It leaves out the coils' oxide, the drawn wiring and the load on D (Open points). Each trap coil is the least coil that reaches the Q floor at its own harmonic, and its MIM is solved from the drawn coil's L less half its oxide capacitance.
 - Match. The closed-form L-match (shunt C at the gate for a parallel resistance above 50 ohm, at RFIN for a series resistance below it) starts a Newton solution that holds the coil's loss and oxide capacitance. The coil is drawn and the solution repeated until they agree. The match is then solved again on the gate admittance of the schematic cell as drawn, and the cell's input impedance is simulated at all five corners as the last check.
 - Refusals. A trap rule with coincident or inverted harmonics, a bias outside the sg13_lv_nmos model's 0 to 1.6 V, a gate peak above VGS_MAX and a match that cannot hold the band are refused with the quantity named, and nothing is written (tests/test_driver.py).
 
@@ -96,4 +96,4 @@ Open points
 - Area. The cell takes 274,940 um2 against a 400,000 um2 box for the whole macro, with the output stage at 186,240 um2. The four coils set it. The driver was not sized for area.
 - The RFIN DC block is not drawn.
 - The 2f0 row holds by 0.38 dB at ss_hot.
-- The loaded drain's pole. On driver_pole the pole lies at 2.47 f0 (ss_hot) to 2.64 f0 (ff_hot) and abs Z(3f0) / abs Z(f0) is 0.65 to 0.99 (signoff sim at commit 47331e3 with this bench), against rows of 2.85 to 3.15 f0 and at least 2. Both rows stand in signoff/pending.
+- The loaded drain's pole. On driver_pole the pole lies at 2.47 f0 (ss_hot) to 2.64 f0 (ff_hot) and abs Z(3f0) / abs Z(f0) is 0.65 to 0.99 (signoff sim of driver_pole at commit 3cf45cb), against rows of 2.85 to 3.15 f0 and at least 2. Both rows stand in signoff/pending. Placing the pole needs L1 below 0.715 nH (doc/derivations.rst, Load and wiring on the drain). The sizings that did so cost at least 20 % of the power into the interstage at their worst corner, so the traps are unchanged.

@@ -23,6 +23,8 @@ class TrapPair:
     c_eq_f: float
     c_extra_f: float
     l_feed_h: float
+    b_f0_s: float = 0.0  # susceptance at D beyond C_extra, at f0, that the feed resonates too
+    b_pole_s: float = 0.0  # the same elements' susceptance at the pole
 
     def as_dict(self):
         return asdict(self)
@@ -42,9 +44,14 @@ def _positive(name, value, unit=""):
     return value
 
 
-def traps(f0_hz, l1_h, trap_a=2.0, trap_b=4.0, pole=3.0, c_extra_f=0.0, drain_pole=False) -> TrapPair:
+def traps(f0_hz, l1_h, trap_a=2.0, trap_b=4.0, pole=3.0, c_extra_f=0.0, drain_pole=False, b_f0_s=0.0,
+          b_pole_s=0.0) -> TrapPair:
     """Trap pair from L1. With drain_pole, the pole is placed on the whole drain (feed and C_extra
     across the pair) instead of on the pair alone, which moves L2 (4/7 L1 for 2, 3, 4 and no C_extra).
+
+    b_f0_s and b_pole_s are the susceptance at f0 and at the pole of what else hangs on D (the load and
+    the drawn cell's wiring); the feed resonates b_f0_s with the rest at f0, and the pole is placed with
+    b_pole_s. Both need drain_pole.
     """
     f0_hz = _positive("f0", f0_hz, " Hz")
     l1_h = _positive("L1", l1_h, " H")
@@ -54,6 +61,10 @@ def traps(f0_hz, l1_h, trap_a=2.0, trap_b=4.0, pole=3.0, c_extra_f=0.0, drain_po
     c_extra_f = _number("C_extra", c_extra_f, " F")
     if c_extra_f < 0:
         raise TrapError(f"C_extra {c_extra_f} F must not be negative")
+    b_f0_s = _number("B at f0", b_f0_s, " S")
+    b_pole_s = _number("B at the pole", b_pole_s, " S")
+    if (b_f0_s or b_pole_s) and not drain_pole:
+        raise TrapError("a susceptance on D needs the pole placed on the whole drain (drain_pole)")
 
     # CHECKS
     if not trap_a < pole < trap_b:
@@ -64,7 +75,7 @@ def traps(f0_hz, l1_h, trap_a=2.0, trap_b=4.0, pole=3.0, c_extra_f=0.0, drain_po
     # TRAPS
     omega0 = 2 * math.pi * f0_hz
     if drain_pole:
-        l2_h = _drain_pole_l2(omega0, l1_h, trap_a, trap_b, pole, c_extra_f)
+        l2_h = _drain_pole_l2(omega0, l1_h, trap_a, trap_b, pole, c_extra_f, b_f0_s, b_pole_s)
     else:
         l2_h = (1 - trap_a**2 / pole**2) / (trap_b**2 / pole**2 - 1) * l1_h
     c1_f = 1 / ((trap_a * omega0) ** 2 * l1_h)
@@ -75,31 +86,40 @@ def traps(f0_hz, l1_h, trap_a=2.0, trap_b=4.0, pole=3.0, c_extra_f=0.0, drain_po
     x2 = omega0 * l2_h * (1 - trap_b**2)
     x_f0 = x1 * x2 / (x1 + x2)
     c_eq = -1 / (omega0 * x_f0)
-    l_feed = 1 / (omega0**2 * (c_eq + c_extra_f))
+    tuned = omega0 * (c_eq + c_extra_f) + b_f0_s
+    if not tuned > 0:
+        raise TrapError(f"the drain is inductive at f0 ({tuned:.4g} S) before the feed, so no feed coil tunes it")
+    l_feed = 1 / (omega0 * tuned)
 
     return TrapPair(
         f0_hz=f0_hz, l1_h=l1_h, c1_f=c1_f, l2_h=l2_h, c2_f=c2_f,
         trap_a_hz=trap_a * f0_hz, trap_b_hz=trap_b * f0_hz, pole_hz=pole * f0_hz,
-        x_f0_ohm=x_f0, c_eq_f=c_eq, c_extra_f=c_extra_f, l_feed_h=l_feed,
+        x_f0_ohm=x_f0, c_eq_f=c_eq, c_extra_f=c_extra_f, l_feed_h=l_feed, b_f0_s=b_f0_s, b_pole_s=b_pole_s,
     )
 
 
-def _drain_pole_l2(omega0, l1_h, trap_a, trap_b, pole, c_extra_f):
+def _drain_pole_l2(omega0, l1_h, trap_a, trap_b, pole, c_extra_f, b_f0_s=0.0, b_pole_s=0.0):
     # With the feed tuned to f0, Y(p f0) = 0 is linear in 1/L2:
-    # w0 C_extra (p - 1/p) + beta_a / (w0 L1) + beta_b / (w0 L2) = 0
+    # w0 C_extra (p - 1/p) + (B_pole - B_f0 / p) + beta_a / (w0 L1) + beta_b / (w0 L2) = 0
     def beta(harmonic):
         return -pole / (pole**2 - harmonic**2) - 1 / (pole * (harmonic**2 - 1))
 
-    inverse = -(beta(trap_a) / l1_h + omega0**2 * c_extra_f * (pole - 1 / pole)) / beta(trap_b)
+    extra = omega0**2 * c_extra_f * (pole - 1 / pole) + omega0 * (b_pole_s - b_f0_s / pole)
+    inverse = -(beta(trap_a) / l1_h + extra) / beta(trap_b)
     if not inverse > 0:
-        raise TrapError(f"C_extra {c_extra_f:.4g} F is too large for a drain pole at harmonic {pole} "
-                        f"with L1 {l1_h:.4g} H; raise L1 or lower the drain capacitance")
+        largest = -beta(trap_a) / extra if extra > 0 else math.inf
+        raise TrapError(f"the drain's other elements ({extra / omega0**2 / (pole - 1 / pole) * 1e15:.4g} fF as a "
+                        f"capacitance from f0 to the pole) are too large for a drain pole at harmonic {pole} with "
+                        f"L1 {l1_h * 1e9:.4g} nH; L1 must lie below {largest * 1e9:.4g} nH")
     return 1 / inverse
 
 
 def drain_impedance(pair: TrapPair, f_hz) -> complex:
     """Impedance of the whole drain: the pair, the feed and C_extra in parallel."""
     f_hz = _positive("frequency", f_hz, " Hz")
+    if pair.b_f0_s or pair.b_pole_s:
+        raise TrapError("the drain's susceptances are known at f0 and the pole only, so no impedance follows "
+                        "at other frequencies")
     omega = 2 * math.pi * f_hz
     pair_z = impedance(pair, f_hz)
     if pair_z == 0:

@@ -176,8 +176,62 @@ def test_drain_pole_with_extra_capacitance_just_past():
     assert limit == pytest.approx(551.4e-15, rel=1e-3)
     pair = classf.traps(3.5e9, 1e-9, c_extra_f=0.999 * limit, drain_pole=True)
     assert abs(classf.drain_impedance(pair, 10.5e9)) > 1e9
-    with pytest.raises(classf.TrapError, match="C_extra .* too large for a drain pole"):
+    with pytest.raises(classf.TrapError, match="too large for a drain pole at harmonic 3.0 with L1 1 nH"):
         classf.traps(3.5e9, 1e-9, c_extra_f=1.001 * limit, drain_pole=True)
+
+
+# SUSCEPTANCES ON D
+
+F0 = 3.5e9
+W0 = 2 * math.pi * F0
+
+
+def drain_admittance(pair, f_hz, other):
+    omega = 2 * math.pi * f_hz
+    traps = sum(1 / (1j * omega * inductance + 1 / (1j * omega * capacitance))
+                for inductance, capacitance in ((pair.l1_h, pair.c1_f), (pair.l2_h, pair.c2_f)))
+    return traps + 1 / (1j * omega * pair.l_feed_h) + 1j * omega * pair.c_extra_f + other(omega)
+
+
+def test_susceptance_of_a_capacitor_equals_the_same_c_extra():
+    extra = 0.15e-12
+    by_c = classf.traps(F0, 0.5e-9, c_extra_f=0.2e-12 + extra, drain_pole=True)
+    by_b = classf.traps(F0, 0.5e-9, c_extra_f=0.2e-12, drain_pole=True, b_f0_s=W0 * extra, b_pole_s=3 * W0 * extra)
+    assert by_b.l2_h == pytest.approx(by_c.l2_h, rel=1e-12)
+    assert by_b.l_feed_h == pytest.approx(by_c.l_feed_h, rel=1e-12)
+
+
+def test_series_lc_load_is_open_at_3f0_and_tuned_at_f0():
+    # 0.8 pF in series with 1 nH to VSS: capacitive at f0, inductive at 3f0 (resonant at 5.6 GHz)
+    def load(omega):
+        return 1 / (1j * omega * 1e-9 + 1 / (1j * omega * 0.8e-12))
+
+    pair = classf.traps(F0, 0.5e-9, c_extra_f=0.1e-12, drain_pole=True, b_f0_s=load(W0).imag,
+                        b_pole_s=load(3 * W0).imag)
+    assert abs(drain_admittance(pair, F0, load)) < 1e-9
+    assert abs(drain_admittance(pair, 3 * F0, load)) < 1e-9
+
+
+def test_largest_l1_just_past():
+    b_pole = 0.04
+    with pytest.raises(classf.TrapError, match=r"L1 must lie below (\S+) nH") as refused:
+        classf.traps(F0, 1e-9, drain_pole=True, b_pole_s=b_pole)
+    largest = float(str(refused.value).split("below ")[1].split(" nH")[0]) * 1e-9
+    assert classf.traps(F0, 0.999 * largest, drain_pole=True, b_pole_s=b_pole).l2_h > 0
+    with pytest.raises(classf.TrapError):
+        classf.traps(F0, 1.001 * largest, drain_pole=True, b_pole_s=b_pole)
+
+
+def test_drain_inductive_at_f0_is_refused():
+    with pytest.raises(classf.TrapError, match="inductive at f0"):
+        classf.traps(F0, 0.5e-9, drain_pole=True, b_f0_s=-0.1, b_pole_s=-0.04)
+
+
+def test_susceptance_without_the_drain_pole_is_refused():
+    with pytest.raises(classf.TrapError, match="needs the pole placed on the whole drain"):
+        classf.traps(F0, 0.5e-9, b_pole_s=0.01)
+    with pytest.raises(classf.TrapError, match="B at f0"):
+        classf.traps(F0, 0.5e-9, drain_pole=True, b_f0_s=math.nan)
 
 
 def test_ac_sweep_finds_the_drain_pole(tmp_path):
