@@ -520,9 +520,9 @@ Sizing
 - a study driver for the chain: 48 um of sg13_lv_nmos in 12 fingers at 0.13 um, biased at 0.5 V, with the 2f0 and 4f0 traps of lipwend.classf from a 1 nH coil and the feed tuned with its drain capacitance, all coils ideal at Q 12. Its output impedance at f0 comes from an .ac run. The driver of the driver issue replaces it.
 - the solver: a grid of L6 from 0.5 to 4 nH in 0.25 nH steps, each the least drawn spiral of lipwend.spiral at the coil Q floor plus 0, 2, 4, 6 or 8 (its series R and half its oxide capacitance at node X), and of C5 and C6 from 0.1 to 10 pF in 161 steps. A point must lift the drain swing to the gate swing within 2 %. Among the points that keep the driver's load conductance at or below the 3 mW drive budget at the drain swing, the least residue ``|a3 - a1 z_gate y3| / |a3|`` wins. Where none does, the least load conductance wins and the budget is reported as missed. C5 is then bisected for the exact lift.
 
-The lift is the gate amplitude (2.5 V high at 1.25 V of bias, so 1.25 V) over the class-F drain amplitude 4/pi (VDD - V_k) = 0.700 V, which is 1.785. The budget allows 12.24 mS of load conductance. No point of the grid meets it for the 900 um switch of the optimiser's design, whose gate is 2.80 pF. The least load is 36.75 mS at the exact lift (9.01 mW), so the drive budget is missed by a factor of 3, a listed miss for the driver issue. The 560 um switch of the earlier sizing missed it by 0.3 %.
+The lift is the gate amplitude (2.5 V high at 1.25 V of bias, so 1.25 V) over the class-F drain amplitude 4/pi (VDD - V_k) = 0.700 V, which is 1.785. The budget allows 12.24 mS of load conductance. No point of the grid meets it for the 900 um switch of the optimiser's design, whose gate is 2.80 pF. The least load is 36.75 mS at the exact lift (9.01 mW), so the drive budget is missed by a factor of 3, a listed miss for the driver issue. The 560 um switch of the earlier sizing missed it by 0.3 %. The lift, the driver load and z_gate here and in the table below hold for the switch gate fitted inside the sizing's ideal passives (3.97 mS and 2.80 pF at f0). Behind the drawn pa35_output at the same bias the gate is larger and lossier, and the interstage does not lift the drain swing.
 
-Results at tt, from the run of ``make predistort`` whose output is design/pa35/interstage.toml, on the 900 um switch of the optimiser's design:
+Results at tt, from the run of ``make predistort`` whose output is design/pa35/interstage.toml, on the 900 um switch of the optimiser's design, with the fitted gate:
 
 =====================================  ================  ===================
 Quantity                               PA35 interstage   Paper, at 3.5 GHz

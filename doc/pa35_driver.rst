@@ -44,7 +44,7 @@ XCTB1       cap_cmim      TB VSS       1 plate of 10.95 um                      
 Sizing
 ------
 
-The sizing takes the drive that the interstage needs from design/pa35/interstage.toml: 9.01 mW into 26.76 + j3.50 ohm at f0, which asks a drain amplitude of 0.700 V, the class-F limit 4/pi (VDD - knee) at 0.7 V. A class-F half sine of current then peaks at 51.5 mA.
+The sizing takes the drive that the interstage needs from design/pa35/interstage.toml: 9.01 mW into 26.76 + j3.50 ohm at f0 (for the switch gate fitted inside the sizing's ideal passives; behind the drawn pa35_output at the same bias the gate is larger and lossier, and the interstage does not lift the drain swing), which asks a drain amplitude of 0.700 V, the class-F limit 4/pi (VDD - knee) at 0.7 V. A class-F half sine of current then peaks at 51.5 mA.
 
 - Width. Drain current per um at Vgs = bias + gate amplitude and Vds = knee is swept at the five corners. The width ladder runs from 20 fingers up in 12 % steps. At each width the gate admittance is simulated over the band at all five corners with driver_load on the drain, and the input match is solved for S11 at or below the specification's -10 dB less a 2 dB margin. A wider driver loads the match with more gate capacitance, so the band allows a smaller bias resistor and the gate amplitude falls. The narrowest width that reaches the peak current at its weakest corner is taken, or failing that the width that delivers the most. For PA35 none reaches it, and 54 fingers deliver 8.6 mA at ss_hot.
 - Traps. L1 is 1 nH (specs/pa35.toml, [driver]). The trap rule of lipwend.classf places the 3f0 pole on the whole drain, with the device's drain capacitance and the feed across the pair, which sets L2 and the feed. It leaves out the coils' oxide, the drawn wiring and the load on D (Open points). Each trap coil is the least coil that reaches the Q floor at its own harmonic, and its MIM is solved from the drawn coil's L less half its oxide capacitance.

@@ -13,7 +13,7 @@ Both first run `make deps`, which creates the project's own Python environment i
 
 `make JOBS=N` caps every parallel step at N cores: the workers of each `lipwend` command, `signoff run -j` and `signoff extract -j`, the case runner of `make specs`, and every process pool inside the package, which reads the cap from LIPWEND_JOBS. The default is the machine's core count.
 
-The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the driver delivers a tenth of the drive that the interstage needs, and the planned faults' patches are not written. The eight stretch rows of the specification stand in signoff/pending as stretch:ROW with what is missing, and the macro's symbol, Verilog-A model and datasheet as views:symbol, views:verilog_a and views:datasheet, because signoff prints an unmeasured stretch row without failing it. The macro's LEF is named in signoff/pa35.toml, so its missing file stands open as pa35:lef:pa35. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
+The sign-off step of `make pa35` ends with `SIGNOFF OPEN pa35 (not signed off)`, because the figures of signoff/pending are not met yet: the tx and sp benches and the macro pa35 are not built, the built cells wired as a chain miss Pout and PAE at every corner because the switch gate barely swings and the switch never turns on, and the planned faults' patches are not written. The eight stretch rows of the specification stand in signoff/pending as stretch:ROW with what is missing, and the macro's symbol, Verilog-A model and datasheet as views:symbol, views:verilog_a and views:datasheet, because signoff prints an unmeasured stretch row without failing it. The macro's LEF is named in signoff/pa35.toml, so its missing file stands open as pa35:lef:pa35. Every row is printed with its reason, and `cat signoff/pending` lists them. Only `SIGNOFF PASS` is signed off.
 
 Every bench that holds an ideal source or a fixed load in place of a neighbouring stage prints what that stand-in delivers or absorbs. The output, stage and optimiser benches print the power of their ideal gate source (gate mW) beside the drain efficiency and the efficiency with that power counted. A drain efficiency above 100 % fails the run with its cause named, in `lipwend stage`, `lipwend output` and the output bench's post step under signoff (lipwend.outputbench post). The driver benches' load, design/pa35/driver_load.spice, holds the switch gate at 1.25 V through 10 kohm, not on the clamp of pa35_bias, and driver_tx prints the power of that source (switch_bias_mw) and of the driver's own VB source (driver_bias_mw). The chain's tx bench replaces these stand-ins. The driver_pole bench loads the driver with the drawn cells and pa35_bias, and prints the power of its ideal reference current into IBIAS (iref_uw).
 
@@ -119,4 +119,4 @@ The case set of `make specs` lists its own misses at the end of doc/specs.rst (c
 
 The three mutants that a fixed-seed mutation draw over lipwend/ at dd58fee left alive (a coil width, spacing or diameter of exactly 0, the dBm scale of the R_E refusal, a doubled drain-voltage step in the Ron sweep) now each have a test that fails on them. So do the three that a draw at 9e037c9 left alive. The route ratio omega L_route / R_E inverted in lipwend.stagesize.network_at gave the same number on every committed 1 nH route, and tests/test_stageopt.py now holds R_E at 2 and 3 nH. Where the same ratio is formed in lipwend.classe.load_network, which the sizing without a point takes, an inversion already failed the tests. A doubled default load of `python3 -m lipwend.settle` fails tests/test_settle.py, and the floorplan's refusal names the first and last pitch searched and the step, held to the pitches tried in tests/test_output_floorplan.py. tests/test_case_sizing.py sizes the case wlan58_p2 of tests/cases/specs without a point (about 2.5 minutes on 2 workers) and compares every file with its committed sizing in tests/cases/specs/committed, so that path runs on every landing. Neither draw was repeated over the rest of lipwend/, so other live mutants are not known.
 
-The predistortion condition a1 b3 + a3 b1 |b1|^2 = 0 is not met at tt. With the 1.25 V gate bias it needs the switch gate to see -10.7 - j66.5 ohm, a negative resistance, so the interstage is sized for the gate swing and the least residue, which is 1.40 times the third-order term of an ideal drive (design/pa35/interstage.toml). Lifting the drain swing 1.785 times into the 2.80 pF gate of the 900 um switch loads the driver with 9.0 mW against the 3 mW of the budget. `lipwend predistort` prints both misses and exits 0, because the sizing itself is complete.
+The predistortion condition a1 b3 + a3 b1 |b1|^2 = 0 is not met at tt. With the 1.25 V gate bias it needs the switch gate to see -10.7 - j66.5 ohm, a negative resistance, so the interstage is sized for the gate swing and the least residue, which is 1.40 times the third-order term of an ideal drive (design/pa35/interstage.toml). Lifting the drain swing 1.785 times into the 2.80 pF gate of the 900 um switch loads the driver with 9.0 mW against the 3 mW of the budget. These figures hold for the switch gate fitted inside the sizing's ideal passives (3.97 mS and 2.80 pF at f0). Behind the drawn pa35_output at the same bias the gate is larger and lossier, and the interstage does not lift the drain swing. `lipwend predistort` prints both misses and exits 0, because the sizing itself is complete.
