@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import load_case
+from conftest import load_case, run_post
 
 from lipwend import biasbench, corners
 from lipwend.biasbench import BiasBenchError
@@ -108,10 +108,7 @@ def test_missing_or_garbled_data_is_refused(tmp_path, text, message):
 # POST STEP AS SIGNOFF CALLS IT
 
 def post(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = biasbench.main(["post"])
-    output = capsys.readouterr()
-    return code, dict(line.split(" = ") for line in output.out.splitlines()), output.err
+    return run_post(monkeypatch, capsys, folder, biasbench.main, ["post"])
 
 
 def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import run_post
+
 from lipwend import corners, driverbench, ngspice
 from lipwend.driverbench import DriverBenchError
 
@@ -204,10 +206,7 @@ def test_missing_waveform_is_refused(tmp_path):
 # POST STEP AS SIGNOFF CALLS IT
 
 def post(monkeypatch, capsys, folder, kind):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = driverbench.main([kind])
-    output = capsys.readouterr()
-    return code, dict(line.split(" = ") for line in output.out.splitlines()), output.err
+    return run_post(monkeypatch, capsys, folder, driverbench.main, [kind])
 
 
 def test_post_prints_the_worst_of_band(tmp_path, monkeypatch, capsys):

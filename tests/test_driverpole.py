@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import run_post
+
 from lipwend import classf, driverbench
 from lipwend.driverbench import DriverBenchError
 
@@ -142,10 +144,7 @@ def write_pole(folder, frequencies, impedance):
 
 
 def post(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = driverbench.main(["pole"])
-    output = capsys.readouterr()
-    return code, dict(line.split(" = ") for line in output.out.splitlines()), output.err
+    return run_post(monkeypatch, capsys, folder, driverbench.main, ["pole"])
 
 
 def test_post_prints_the_pole(tmp_path, monkeypatch, capsys):
