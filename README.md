@@ -93,7 +93,7 @@ The optimiser uses SciPy's differential evolution (pyproject.toml installs it). 
 | own extraction (lipwend.ownextract, lipwend.coilcheck) | coil check (one net LA to LB, no other net, DC resistance within 10 % of the model), geometry check, Magic RC on the rest, the spiral model with explicit oxide capacitance, coupling table |
 | optimiser (lipwend.optimize, lipwend.stageopt) | differential evolution over switch width, Q_L, R_E, feed ratio and coil Q floor; every L, C and coil from the closed forms; objective the box of the drawn pa35_output; rows at the five corners with the sine gate drive (benches/optimize.sp); `lipwend optimize` and tools/benchmark_optimizer.py, outside CI |
 | predistortion (lipwend.predistort, lipwend.interstage, lipwend.chain, lipwend.twotone) | cubic fits of the stage (a), the switch gate's current (y) and the interstage (b) from ngspice sweeps on the extracted switch; the interstage C5, L6 (a drawn spiral) and C6 sized for the gate swing and the least third-order residue; two-tone check (benches/twotone.sp) against one series capacitor; `make predistort` writes design/pa35/interstage.toml. At tt the condition is not met (doc/derivations.rst, Predistortion) |
-| class-F driver (lipwend.driver, lipwend.layout.driver, pa35_driver) | width from the interstage's drive at the weakest corner, traps with the 3f0 pole on the drain, L-match with the drawn input coil and an rppd bias resistor (lipwend.layout.rppd), sg13_lv_nmos fingers (lipwend.layout.mos); drawn and signed off on our extraction; benches driver_sp and driver_tx (lipwend.driverbench) at five corners with the interstage and output stage behind it at schematic level; bench driver_pole on the extracted driver, interstage.spice, the extracted pa35_output and pa35_bias, which finds the loaded drain's zeros and pole. The pole row and the drive into the interstage is pending (doc/pa35_driver.rst) |
+| class-F driver (lipwend.driver, lipwend.layout.driver, pa35_driver) | width from the interstage's drive at the weakest corner, traps with the 3f0 pole on the drain, L-match with the drawn input coil and an rppd bias resistor (lipwend.layout.rppd), sg13_lv_nmos fingers (lipwend.layout.mos); drawn and signed off on our extraction; benches driver_sp and driver_tx (lipwend.driverbench) at five corners with the interstage and output stage behind it at schematic level; bench driver_pole on the extracted driver, interstage.spice, the extracted pa35_output and pa35_bias, which finds the loaded drain's zeros and pole. The pole rows and the drive into the interstage are pending (doc/pa35_driver.rst) |
 | bias (lipwend.bias, lipwend.layout.mirror, lipwend.layout.bias, pa35_bias) | common-centroid sg13_lv_nmos mirror with a dummy at each row end and a guard ring, the switch gate's clamp as its second output under an sg13_hv_nmos cascode, rppd feeds to VB and to the clamp's gate, MIM on the clamp's gate; drawn and signed off on Magic's extraction; bias bench (benches/bias.sp, lipwend.biasbench) at five corners and 40 mismatch samples with IBIAS from a PMOS mirror; clamp study (lipwend.clampstudy, tools/clamp_study.py); settle detector of the tx bench (lipwend.settle) |
 | output stage (lipwend.layout.output, pa35_output) | switch, feed coil and decap, C0, series coil and L-match MIM (and the step-up match's coil), placed by a floorplan whose coil pitches follow the parts and the coupling rule, sized by lipwend.size and drawn; benches/output.sp and the coil bench (lipwend.coilbench) at the five corners; `make output` (lipwend.outputbench) runs it with the coils' K line, which signoff refuses |
 
